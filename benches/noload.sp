@@ -1,0 +1,11 @@
+leira-pump without load: VCI current once both rails have settled
+.param t_en=2u t_step=1 v_step=0 i_ddvdh=0 i_vcl=0
+.include $ROOT/benches/converter.inc
+.save v(ddvdh) v(vcl) v(en) v(vci) v(vci_src) i(vvci)
+.options num_threads=1
+
+.control
+tran 2n 60u 0 10n uic
+write noload.raw
+.endc
+.end

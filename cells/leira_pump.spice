@@ -1,0 +1,67 @@
+.subckt leira_pump vci vcore vref vss clk en ddvdh vcl ready
+
+* CALIBRATION LOGIC
+xcal clk en en cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe pump_en vcl_en skip_en ready
++ vcore vss cal_logic
+
+* PHASES
+xclk clk en pump_en vcl_en skip_en skip_req
++ s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2
++ vcore vss clock_gen
+
+* GATE DRIVERS
+xdrv s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2
++ pump_en vcl_en
++ g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1
++ g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2
++ vci vcore ddvdh vss gate_drivers
+
+* POWER STAGE
+xstage g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1
++ g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2
++ c1p c1n c2p c2n ddvdh vcl vb vci vcore vss dsdo_stage
+
+* REGULATION
+xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref vss error_amp
+xcc out vb skip_req vcl_en vci vcore vref vss charge_control
+
+* FLYING CAPACITORS
+* 100 pF each as four 25 pF MIM units at 2 fF/um2
+xc1a c1p c1n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc1b c1p c1n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc1c c1p c1n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc1d c1p c1n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc2a c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc2b c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc2c c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+xc2d c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
+
+* OUTPUT CAPACITORS
+* 300 pF each as six 50 pF units
+xcda ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdb ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdc ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdd ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcde ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdf ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcla vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xclb vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xclc vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcld vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcle vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xclf vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+
+* VCL DIVIDER
+xdiv vref tap vcl vss vcl_divider
+
+* WIRE LOADS
+* estimates for the plate and rail routing to the MIM arrays and pads
+cw1p c1p vss 1p
+cw1n c1n vss 1p
+cw2p c2p vss 1p
+cw2n c2n vss 1p
+cwdd ddvdh vss 2p
+cwcl vcl vss 2p
+cwvb vb vss 0.5p
+cwtap tap vss 0.2p
+.ends leira_pump

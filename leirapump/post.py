@@ -1,0 +1,130 @@
+"""Figures of the whole-converter benches, read from the raw file that each deck writes.
+
+Run by the sign-off tool after the deck, from the project's root, with SIGNOFF_DIR set:
+python3 -m leirapump.post BENCH. Prints "name = value" lines.
+"""
+import os
+import sys
+from pathlib import Path
+
+from leirapump import measure
+from leirapump.raw import read_raw
+from leirapump.stress import deck_devices, stress
+
+WINDOW = 2e-6        # averaging window at the end of a run
+SETTLE_BAND = 0.02   # both rails within 2 % of their final value
+STEP_SEARCH = 2e-6   # the VCI ramp at power-up is not the step
+
+
+def vector(columns, *names):
+    for name in names:
+        for key in (name, f"v({name})", f"i({name})", f"{name}#branch"):
+            if key.lower() in columns:
+                return columns[key.lower()]
+    raise KeyError(f"none of {names} is in the raw file")
+
+
+def branch(columns, source):
+    return vector(columns, f"i({source})", f"{source}#branch")
+
+
+def end_window(time):
+    return time[-1] - WINDOW, time[-1]
+
+
+def rails(columns):
+    time = vector(columns, "time")
+    start, stop = end_window(time)
+    ddvdh = vector(columns, "ddvdh")
+    vcl = vector(columns, "vcl")
+    return {
+        "ddvdh_v": measure.mean(time, ddvdh, start, stop),
+        "vcl_v": measure.mean(time, vcl, start, stop),
+        "ddvdh_ripple_mv": 1e3 * measure.ripple(time, ddvdh, start, stop),
+        "vcl_ripple_mv": 1e3 * measure.ripple(time, vcl, start, stop),
+    }
+
+
+def enable_time(columns):
+    time = vector(columns, "time")
+    enable = vector(columns, "en")
+    level = 0.5 * max(enable)
+    for t, v in zip(time, enable):
+        if v > level:
+            return t
+    raise ValueError("en never rises")
+
+
+def startup(columns, run_dir):
+    time = vector(columns, "time")
+    figures = rails(columns)
+    start = enable_time(columns)
+    settle = [measure.settling_time(time, vector(columns, rail), figures[f"{rail}_v"], SETTLE_BAND, start)
+              for rail in ("ddvdh", "vcl")]
+    figures = {"time_us": 1e6 * max(settle), "ddvdh_v": figures["ddvdh_v"], "vcl_v": figures["vcl_v"]}
+    decks = [run_dir / "run.sp", run_dir / "cells.spice"]
+    peak, device, pair = stress(columns, deck_devices([p for p in decks if p.is_file()]))
+    figures["stress_v"] = peak
+    return figures, f"worst stress device {device} terminals {pair}"
+
+
+def load(columns, run_dir):
+    time = vector(columns, "time")
+    start, stop = end_window(time)
+    figures = rails(columns)
+    p_in = [v * -i for v, i in zip(vector(columns, "vci_src"), branch(columns, "vvci"))]
+    p_ddvdh = [v * i for v, i in zip(vector(columns, "ddvdh"), branch(columns, "vmddvdh"))]
+    p_vcl = [-v * i for v, i in zip(vector(columns, "vcl"), branch(columns, "vmvcl"))]
+    figures["efficiency_pct"] = 100 * measure.efficiency(time, [p_ddvdh, p_vcl], p_in, start, stop)
+    return figures, None
+
+
+def typical(columns, run_dir):
+    return rails(columns), None
+
+
+def linestep(columns, run_dir):
+    """Largest VCL excursion after the VCI step, against the VCL mean over 1 us before it."""
+    time = vector(columns, "time")
+    vci = vector(columns, "vci_src")
+    settled = next(v for t, v in zip(time, vci) if t >= STEP_SEARCH)
+    detected = next((t for t, v in zip(time, vci) if t > STEP_SEARCH and abs(v - settled) > 0.01), None)
+    if detected is None:
+        raise ValueError("no VCI step in the run")
+    # walk back to where the edge leaves the settled level
+    step_time = max(t for t, v in zip(time, vci) if t <= detected and abs(v - settled) <= 1e-3)
+    vcl = vector(columns, "vcl")
+    reference = measure.mean(time, vcl, step_time - 1e-6, step_time)
+    _, after = measure.window(time, vcl, step_time, time[-1])
+    return {"vcl_mv": 1e3 * max(abs(v - reference) for v in after)}, None
+
+
+def noload(columns, run_dir):
+    """Mean VCI current over the last 8 us, long enough to hold several skipped cycles."""
+    time = vector(columns, "time")
+    start, stop = time[-1] - 4 * WINDOW, time[-1]
+    current = [-i for i in branch(columns, "vvci")]
+    return {"ivci_ua": 1e6 * measure.mean(time, current, start, stop)}, None
+
+
+BENCHES = {"typ": typical, "startup": startup, "load": load, "linestep": linestep, "noload": noload}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m leirapump.post {{{','.join(BENCHES)}}}")
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    raw = run_dir / f"{argv[0]}.raw"
+    if not raw.is_file():
+        raise SystemExit(f"{raw} is missing: the deck did not write it")
+    figures, note = BENCHES[argv[0]](read_raw(raw), run_dir)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if note:
+        print(note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
