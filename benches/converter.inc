@@ -16,8 +16,10 @@ ren en_src en 100
 * LOADS
 vmddvdh ddvdh ddvdh_load 0
 iddvdh ddvdh_load 0 {i_ddvdh}
+* VCL is loaded by a resistor that draws i_vcl at -2.40 V, because a current source would drive
+* the rail positive while the pump is still off
 vmvcl vcl_load vcl 0
-ivcl 0 vcl_load {i_vcl}
+rvcl 0 vcl_load {2.4/max(i_vcl, 1e-12)}
 
 * CONVERTER
 xdut vci vcore vref 0 clk en ddvdh vcl ready leira_pump

@@ -5,7 +5,7 @@ leira-pump line step: VCI up by 100 mV with a 1 us edge at full load
 .options num_threads=1
 
 .control
-tran 2n 54u 0 10n uic
+tran 2n 54u 0 20n uic
 write linestep.raw
 .endc
 .end

@@ -8,7 +8,7 @@ leira-pump under load: rails, ripple and efficiency after start-up and calibrati
 .options num_threads=1
 
 .control
-tran 2n 48u 0 10n uic
+tran 2n 48u 0 20n uic
 write load.raw
 let ivcl_ua = 1e6*i(vmvcl)[length(time)-1]
 echo "ivcl_ua = $&ivcl_ua"

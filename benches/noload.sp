@@ -5,7 +5,7 @@ leira-pump without load: VCI current once both rails have settled
 .options num_threads=1
 
 .control
-tran 2n 60u 0 10n uic
+tran 2n 60u 0 20n uic
 write noload.raw
 .endc
 .end

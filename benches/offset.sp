@@ -1,6 +1,6 @@
 leira-pump amplifier offset: successive-approximation trim with the calibration logic in the loop
-* The amplifier holds a stand-in of the power stage (VCL falls 3 V for each volt of demand, no
-* pole), so the tap settles at the amplifier's input offset in a unity-gain loop. The trim sits
+* The amplifier holds a stand-in of the power stage (VCL falls 10 V for each volt of demand
+* between 0 and -3.3 V, no pole), so the tap settles at the amplifier's input offset. The trim sits
 * at its mid code before enable and again after enable falls, which gives the untrimmed offset.
 * The output is driven to the low rail before the search starts. The co-simulated logic cannot
 * be run twice in one deck, so the start from the high rail is left to the block bench.
@@ -17,7 +17,7 @@ rvref vref_src vref 100
 * CLOCK AND ENABLE
 vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 61.5n 125n)
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 2u 0 2.002u {vcore} 30u {vcore} 30.002u 0)
+ven en_src 0 pwl(0 0 2u 0 2.002u {vcore} 40u {vcore} 40.002u 0)
 ren en_src en 100
 
 * AMPLIFIER WITH ITS LOGIC AND LOAD
@@ -28,7 +28,7 @@ xcc out vb skip_req 0 vci vcore vref 0 charge_control
 .model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
 
 * STAND-IN OF THE POWER STAGE
-bstage vcl_model 0 v = -2.4 - 3*(v(out) - 1.5)
+bstage vcl_model 0 v = max(-3.3, min(0, -2.4 - 10*(v(out) - 1.5)))
 rstage vcl_model vcl 1k
 cvcl vcl 0 20p
 xdiv vref tap vcl 0 vcl_divider
@@ -37,15 +37,15 @@ xdiv vref tap vcl 0 vcl_divider
 iforce out 0 pwl(0 50u 1.9u 50u 1.95u 0)
 
 .control
-tran 5n 46u 0 20n uic
-meas tran trimmed avg v(tap) from=28u to=29.5u
-meas tran untrimmed avg v(tap) from=44u to=45.5u
-meas tran core find v(vcore) at=29u
-meas tran bit4 find v(trim4) at=29u
-meas tran bit3 find v(trim3) at=29u
-meas tran bit2 find v(trim2) at=29u
-meas tran bit1 find v(trim1) at=29u
-meas tran bit0 find v(trim0) at=29u
+tran 5n 58u 0 20n uic
+meas tran trimmed avg v(tap) from=38u to=39.5u
+meas tran untrimmed avg v(tap) from=56u to=57.5u
+meas tran core find v(vcore) at=39u
+meas tran bit4 find v(trim4) at=39u
+meas tran bit3 find v(trim3) at=39u
+meas tran bit2 find v(trim2) at=39u
+meas tran bit1 find v(trim1) at=39u
+meas tran bit0 find v(trim0) at=39u
 let half = core/2
 let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
 let trimmed_mv = 1e3*trimmed

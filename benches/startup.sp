@@ -7,7 +7,7 @@ leira-pump start-up: every node at 0 V, both loads from t = 0, enable at 2 us
 
 .control
 * 46 us after enable, so that the final value is read after the 40 us limit
-tran 2n 48u 0 10n uic
+tran 2n 48u 0 20n uic
 write startup.raw
 .endc
 .end

@@ -5,7 +5,7 @@ leira-pump at typical: start-up, calibration, DDVDH at 100 uA and VCL at 50 uA
 
 .control
 save v(ddvdh) v(vcl) v(en) v(vci) v(vci_src) i(vvci) i(vmddvdh) i(vmvcl) v(ready)
-tran 2n 50u 0 10n uic
+tran 2n 50u 0 20n uic
 write typ.raw
 .endc
 .end

@@ -136,8 +136,11 @@ module cal_logic (
       count     <= count_next;
       bit_index <= bit_index_next;
       trim      <= trim_next;
-      cal       <= state_next == SETTLE || state_next == TRIAL;
-      arst      <= state_next == SETTLE || (state_next == TRIAL && count_next < RESET_CYCLES);
+      // The amplifier stays parked at its reset point while DDVDH starts and is let go with the
+      // VCL phase, so that VCL starts from the lowest demand and never overshoots.
+      cal       <= state_next == SETTLE || state_next == TRIAL || state_next == PUMP;
+      arst      <= state_next == SETTLE || state_next == PUMP ||
+                   (state_next == TRIAL && count_next < RESET_CYCLES);
       strobe    <= state_next == TRIAL && count_next == STROBE_CYCLE;
       pump_en   <= state_next == PUMP || state_next == VCL || state_next == DONE;
       vcl_en    <= state_next == VCL || state_next == DONE;

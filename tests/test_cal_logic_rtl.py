@@ -84,7 +84,9 @@ def test_sequence_timing(tmp_path):
     vcl = first(rows, "vcl")
     ready = first(rows, "ready")
     assert pump - cal_on == 16 + 5 * 16
-    assert first(rows, "cal", 0, cal_on) == pump
+    assert first(rows, "cal", 0, cal_on) == vcl
+    held = [row["arst"] for row in rows if pump <= row["cycle"] < vcl]
+    assert held == [1] * 64
     assert vcl - pump == 64
     assert ready - vcl == 80
     assert first(rows, "skip") == ready

@@ -1,0 +1,79 @@
+# leira-pump
+
+leira-pump is the bias-rail charge pump of an automotive cluster-display driver in SKY130. It is a
+time-multiplexed dual-side dual-output (DSDO) switched-capacitor converter: two 100 pF flying
+capacitors take turns feeding DDVDH (about twice VCI, unregulated) and a regulated VCL of -2.40 V
+from a VCI of 2.8 to 3.3 V. The bench supplies an 8 MHz clock, a 1.2 V reference and a 1.8 V core
+supply. Every transistor is a thick-oxide nfet_g5v0d10v5 or pfet_g5v0d10v5, and every passive is
+the kit's (cap_mim_m3_1, res_high_po).
+
+VCL is regulated in the charge quarter before each VCL transfer: the flying capacitor's bottom
+plate is held at VB = VCI - VX by a push-pull VB driver, so the capacitor leaves the quarter
+charged to VX, which the error amplifier sets from the divider tap. The amplifier's offset is
+trimmed at every start by a successive-approximation search in the calibration logic.
+
+## Block diagram
+
+```
+  clk 8 MHz -> clock_gen (VCORE) -> 16 ordered phases -> gate_drivers -> dsdo_stage -> DDVDH, VCL
+                  ^                                          ^   ^            ^   |
+  en -> cal_logic (SV, VCORE) -- pump_en, vcl_en, cal, trim  |   |            |   v vcl_divider
+                  ^                                          |   |            |   |
+                  +---- cmp (latched, core level) ------ error_amp <----------+-- tap
+                                                             |
+                                                      charge_control -> VB -> dsdo_stage
+```
+
+| block | file | what it holds |
+|---|---|---|
+| clock_gen | cells/clock_gen.spice | divide-by-four, break-before-make gaps, in-quarter order, skip flops |
+| gate_drivers | cells/gate_drivers.spice | core-to-VCI shifters, inverter-chain drivers, U and D bootstrapped domains, parking, DDVDH undervoltage and VCORE-present detectors |
+| dsdo_stage | cells/dsdo_stage.spice | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS |
+| error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit trim current DAC, calibration switches and latch |
+| charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), VB clamp, skip comparator |
+| vcl_divider | cells/vcl_divider.spice | 1.2 Mohm and 2.4 Mohm of res_high_po |
+| cal_logic | rtl/cal_logic.sv, cells/cal_logic.spice | start-up calibration, run through ngspice's d_cosim with Icarus and real 1.8 V buffers |
+| leira_pump | cells/leira_pump.spice | top level with the 100 pF and 300 pF MIM capacitors and wire-load estimates |
+
+## Results
+
+All figures are from the schematic (transistors with estimated wire loads); nothing is drawn or
+extracted yet. Each figure names the bench that made it, run through `signoff` at the corner
+given. Rows not met are listed in `signoff/pending` with their best figure.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| DDVDH, whole converter | at least 4.80 V | RESULT_TYP_DDVDH | `typ` bench, tt |
+| VCL, whole converter | -2.40 V within 3 % | RESULT_TYP_VCL | `typ` bench, tt |
+| DDVDH / VCL ripple | at most 150 mV | RESULT_TYP_RIPPLE | `typ` bench, tt |
+| trimmed offset | within 2 mV | RESULT_OFFSET | `offset` bench, tt |
+| VCL loop phase margin | at least 45 deg | RESULT_PM | `amp_ac` bench, tt (averaged stage) |
+
+The whole table over every corner, with the run of each figure, is `build/signoff/leira_pump/`
+after `make test`; `doc/datasheet.md` summarises it.
+
+## Use
+
+    make typ     # the whole converter at tt: start-up, calibration, full load; prints both rails and their ripple
+    make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+
+`make tables` sweeps ngspice into the on-resistance, gm/ID and inverter-delay tables under
+tables/ (generated files, committed with scripts/make_tables.py), and
+`python size.py --switch 500` sizes a two-device stack for 500 ohm at ss_cold and 2.8 V from them
+and prints its resistance at every corner (`--device`, `--vgs`, `--corner`, `--stack` change the
+device, gate drive and corner).
+
+## Tools this project needs
+
+- `signoff` is the project's sign-off. `make test` runs `signoff run` on every configuration
+  in signoff/; only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every
+  failing item is on the pending list, which `make test` prints.
+- ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) libraries, Icarus Verilog, the SKY130
+  PDK under `$PDK_ROOT`, GNU make, patch, Python 3 with pytest. `.ci/run` installs what comes
+  from Debian and PyPI.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan, with the run that covers each.
+- doc/design_notes.md: design failures met on the way, with cause and fix.
+- doc/datasheet.md: figures per corner.
