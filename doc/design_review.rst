@@ -29,16 +29,19 @@ First review of the plan
        reset to the latch threshold before each trial and a clocked latch reads it; the bit
        passes a two-flop synchroniser; 2 us a bit.
      - ``offset`` bench at every corner and over 30 mismatch samples, with the real search
-       in the loop, each run searching twice (output driven to the low rail, then to the
-       high rail). The comparison with a slow trim sweep is not built yet (listed).
+       in the loop and the output driven to the low rail first: 0.10 mV at tt and -0.76 mV at
+       ff_hot, but -14.1 mV at ss_cold, 2.34 mV at ss_hot and 9 of 30 samples outside 2 mV
+       (listed). The start from the high rail (block bench only) and the comparison with a
+       slow trim sweep are not built yet (listed).
    * - R2
      - A source-only VB driver cannot sink the 14 to 19 pC that each VCL charge quarter
        must sink at slow corners, 2.8 V and full load; VCL ends near -2.29 V and VX follows
        VCI.
      - serious
      - Push-pull VB driver: NMOS follower plus an NMOS pull-down in the A domain, class AB.
-     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load (VCL figure). The
-       per-quarter print of VX and sunk charge is not built yet (listed).
+     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load: VCL -2.479 V (missed,
+       listed) and -2.387 V. The per-quarter print of VX and sunk charge is not built yet
+       (listed); the block bench ``vbdrv_step`` sinks 32.5 pC at ss_hot.
    * - R3
      - The coupling capacitors of S4 and S6 are empty at their first off edge, so their
        gates swing 6.6 V and 5.9 V against the plates at ff_hot.
@@ -46,7 +49,8 @@ First review of the plan
      - S4 and S6 are parked on while the pump or VCL is disabled, so their coupling
        capacitors hold VCI before the first off edge.
      - ``startup`` bench at every corner from all nodes at 0 V, ``stress_v`` over the whole
-       run including the first transfers.
+       run including the first transfers: 4.81 V at tt, 4.44 V at ss_cold, 4.45 V at
+       ss_hot, 5.21 V at ff_hot.
    * - R4
      - Either supply can feed the other through a well when one comes up first.
      - moderate
@@ -67,7 +71,8 @@ First review of the plan
        of a start voltage that follows VCI.
      - moderate
      - Whole VCL charge path at most 350 ohm at ss_hot.
-     - ``linestep`` bench at every corner, full load.
+     - ``linestep`` bench at every corner, full load: 32, 38, 29 and 64 mV at tt, ss_cold,
+       ss_hot and ff_hot; three corners missed (listed).
    * - O3
      - N2 closing before P2v lifts S2's inner node to VCI and forward-biases P2v into VCORE.
      - moderate
@@ -84,24 +89,25 @@ First review of the plan
      - The VB sink planned as a PMOS follower has no gate drive at VB near 0.2 V.
      - serious
      - NMOS pull-down from VB to GND.
-     - ``load`` bench at ss_cold and ss_hot, 2.8 V, full load.
+     - as R2
    * - B2
      - With 115 ns of conduction and S4 driven by DDVDH - VCI, 500 ohm switches leave DDVDH
        about 4.92 V at ss_hot.
      - moderate
      - DDVDH path sized for 350 ohm a switch at ss_hot at each device's real drive.
-     - ``load`` bench (``ddvdh_full_load``) at every corner; ``size.py`` prints each size at
-       every corner.
+     - ``load`` bench (``ddvdh_full_load``): 5.24 to 5.31 V over the four corners at 2.8 V;
+       ``size.py`` prints each size at every corner.
    * - B3
      - The doubler draws its DDVDH load twice from VCI; efficiency is about 45 %.
      - moderate
      - Budget corrected; the stretch row stays unmet.
-     - ``load`` bench efficiency figure at tt.
+     - ``load`` bench efficiency figure at tt: 52 % (stretch row, missed).
    * - B4
      - An undervoltage detector at VCI - 1 V never releases at ss_cold with load.
      - serious
      - Trip near VCI/2 with hysteresis.
-     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0.
+     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0: both rails within 2 %
+       after 36.7 us, DDVDH 5.31 V.
    * - B5
      - Whole-converter transients at four corners and 30 samples exceed CI's 30 minutes.
      - moderate
@@ -131,8 +137,9 @@ Second review of the plan
      - Unloaded start-up at 3.3 V overshoots VCL towards -2.8 V; skipping then leaves only
        the divider's 1 uA to recover, about 105 us.
      - serious
-     - Skipping is held off for 80 clock cycles (10 us) after the VCL release, so regular
-       transfers pull an overshoot back.
+     - Skipping is held off for 80 clock cycles (10 us) after the VCL release, and the
+       amplifier stays parked at its lowest demand until the release, so VCL comes in from
+       above instead of overshooting.
      - ``startup`` runs at full load only; the unloaded start-up run is not built yet
        (listed).
    * - S3

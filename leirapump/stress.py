@@ -1,9 +1,10 @@
 """Largest voltage between any two terminals of the power-stage and driver devices.
 
-The device list comes from the SPICE cells themselves: every transistor and well diode
-inside the named blocks, flattened to the node names that ngspice saves. A transistor's
-terminals are drain, gate, source and body, plus the deep n-well of an isolated p-well
-(the cathode of a pw2dn diode whose anode is its body).
+The device list comes from the SPICE cells themselves: every transistor inside the named
+blocks, flattened to the node names that ngspice saves. A transistor's terminals are drain,
+gate, source and body, plus the deep n-well of an isolated p-well (the cathode of a pw2dn
+diode whose anode is its body). Well-to-substrate junctions are no transistor terminals and
+are not counted: S4's outer n-well sits at DDVDH by design.
 """
 import argparse
 import sys
@@ -84,8 +85,6 @@ def flatten(cells, top, prefix, nets, blocks, inside=False):
         if model.endswith("pw2dn") and wells:
             for device in wells:
                 device["terminals"].setdefault("dnw", cathode)
-        else:
-            devices.append({"name": path, "terminals": {"a": anode, "c": cathode}})
     return devices
 
 

@@ -43,14 +43,16 @@ given. Rows not met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DDVDH, whole converter | at least 4.80 V | RESULT_TYP_DDVDH | `typ` bench, tt |
-| VCL, whole converter | -2.40 V within 3 % | RESULT_TYP_VCL | `typ` bench, tt |
-| DDVDH / VCL ripple | at most 150 mV | RESULT_TYP_RIPPLE | `typ` bench, tt |
-| trimmed offset | within 2 mV | RESULT_OFFSET | `offset` bench, tt |
-| VCL loop phase margin | at least 45 deg | RESULT_PM | `amp_ac` bench, tt (averaged stage) |
+| DDVDH, whole converter | at least 4.80 V | 5.684 V | `typ` bench, tt |
+| VCL, whole converter | -2.40 V within 3 % | -2.406 V | `typ` bench, tt |
+| DDVDH / VCL ripple | at most 150 mV | 48.6 / 27.0 mV | `typ` bench, tt |
+| DDVDH at 2.8 V, full load | at least 4.80 V | 5.24 V worst | `load` bench, four corners |
+| trimmed offset | within 2 mV | 0.10 mV (missed at slow corners and in 9 of 30 samples) | `offset` bench, tt |
+| VCL loop phase margin | at least 45 deg | 76.7 deg | `amp_ac` bench, tt (averaged stage) |
+| VCI current, no load | at most 200 uA | 191 uA | `noload` bench, tt |
 
-The whole table over every corner, with the run of each figure, is `build/signoff/leira_pump/`
-after `make test`; `doc/datasheet.md` summarises it.
+doc/datasheet.md has every row at every corner from the same run, misses included; the rows
+still missed are listed, with their figures, in `signoff/pending`.
 
 ## Use
 
