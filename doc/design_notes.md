@@ -96,3 +96,23 @@ made it; nothing is drawn yet.
 - Fix: `xtrtol=7` in the configuration's ngspice options restores the usual trtol, which halved
   a 20 us window of the `typ` deck (286 s to 155 s), and the maximum step is 20 ns. A `typ` run now
   takes 13 minutes. The clock generator (432 transistors) is the next place to save time.
+
+## VCL limit cycle once skipping starts (open)
+
+- Seen: `load` bench, last whole run: VCL -2.548 V at ss_cold (2.8 V, no load) and -2.510 V at
+  tt (3.3 V, 50 uA). The VCL waveform of those runs swings between about -1.3 V and -2.55 V after
+  skipping is enabled (33 us), where the runs without a miss have settled by then.
+- Cause, from the waveforms only: the skip comparator samples a demand that the 20 to 26 kHz
+  loop moves slowly, so whole runs of packets are skipped and then delivered at once.
+- Not fixed yet; the rows stand in `signoff/pending`. A skip floor with more hysteresis, or a
+  skip decision taken from VCL itself, is the next attempt.
+
+## Stress figure counted well junctions
+
+- Seen: first whole run, `startup` bench: 6.27 V at ff_hot, on the n-well to substrate junction
+  of S4's outer PMOS.
+- Cause: the stress script counted the kit's well diodes as devices. S4's outer n-well sits at
+  DDVDH by design, and a well-to-substrate junction is no transistor terminal.
+- Fix: the script counts drain, gate, source, body and deep n-well of every transistor. Read
+  again from the same run's raw files: 4.81, 4.44, 4.45 and 5.21 V at tt, ss_cold, ss_hot and
+  ff_hot, the largest on P2v's gate against its VCORE n-well.
