@@ -14,7 +14,7 @@ from leirapump.measure import worst
 from leirapump.raw import read_raw
 
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-DIODE_PREFIX = "sky130_fd_pr__model__parasitic__diode_"
+DEEP_WELL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 TOP = "<deck>"
 
 
@@ -78,12 +78,11 @@ def flatten(cells, top, prefix, nets, blocks, inside=False):
             if len(nodes) != 4:
                 raise ValueError(f"{path}: a transistor needs four nodes")
             devices.append({"name": path, "terminals": dict(zip("dgsb", (net(n) for n in nodes)))})
-        elif inside and model.startswith(DIODE_PREFIX):
-            diodes.append((path, model, net(nodes[0]), net(nodes[1])))
-    for path, model, anode, cathode in diodes:
-        wells = [d for d in devices if d["terminals"].get("b") == anode]
-        if model.endswith("pw2dn") and wells:
-            for device in wells:
+        elif inside and model == DEEP_WELL:
+            diodes.append((net(nodes[0]), net(nodes[1])))
+    for anode, cathode in diodes:
+        for device in devices:
+            if device["terminals"].get("b") == anode:
                 device["terminals"].setdefault("dnw", cathode)
     return devices
 
