@@ -1,16 +1,19 @@
 * SUPPLIES
-* VCI ramps up in 1 us and can step by v_step with a 1 us edge at t_step
-vvci vci_src 0 pwl(0 0 1u {vdd} {t_step} {vdd} {t_step+1u} {vdd+v_step})
+* From zero (resume = 0) VCI ramps up in 1 us; from a stored operating point (resume = 1) every
+* source starts at its final value. VCI can step by v_step with a 1 us edge at t_step.
+vvci vci_src 0 pwl(0 {resume*vdd} 1u {vdd} {t_step} {vdd} {t_step+1u} {vdd+v_step})
 rvci vci_src vci 1
-vvcore vcore_src 0 pwl(0 0 1u {vcore})
+vvcore vcore_src 0 pwl(0 {resume*vcore} 1u {vcore})
 rvcore vcore_src vcore 1
-vvref vref_src 0 pwl(0 0 1u 1.2)
+vvref vref_src 0 pwl(0 {resume*1.2} 1u 1.2)
 rvref vref_src vref 100
 
 * CLOCK AND ENABLE
+* A stored operating point is taken at a whole number of clock periods, where the next rising
+* edge starts, so the clock below continues it without a gap.
 vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 61.5n 125n)
 rclk clk_src clk 100
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en+2n} {vcore})
+ven en_src 0 pwl(0 {resume*vcore} {t_en} {resume*vcore} {t_en+2n} {vcore})
 ren en_src en 100
 
 * LOADS
@@ -24,4 +27,3 @@ rvcl 0 vcl_load {2.4/max(i_vcl, 1e-12)}
 * CONVERTER
 xdut vci vcore vref 0 clk en ddvdh vcl ready leira_pump
 .include $ROOT/cells/leira_pump.spice
-.model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]

@@ -1,8 +1,9 @@
 leira-pump without load: VCI current once both rails have settled
-.param t_en=2u t_step=1 v_step=0 i_ddvdh=0 i_vcl=0
+.param resume=0 t_en=2u t_step=1 v_step=0 i_ddvdh=0 i_vcl=0
 .include $ROOT/benches/converter.inc
+.model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
 .save v(ddvdh) v(vcl) v(en) v(vci) v(vci_src) i(vvci)
-.options num_threads=1
+.options num_threads=1 klu
 
 .control
 tran 2n 60u 0 20n uic

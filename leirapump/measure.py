@@ -73,3 +73,18 @@ def worst(items, key):
         if key(item) > key(best):
             best = item
     return best
+
+
+def cycle_means(time, value, start, stop, period):
+    """Mean over each whole period from start; a part period left at stop is not counted."""
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    count = int((stop - start) / period + 1e-9)
+    if count < 1:
+        raise ValueError("the window holds no whole period")
+    return [mean(time, value, start + k * period, start + (k + 1) * period) for k in range(count)]
+
+
+def farthest(values, target):
+    """The value farthest from target; ties keep the first."""
+    return worst(values, key=lambda value: abs(value - target))

@@ -11,7 +11,11 @@ from leirapump import measure
 from leirapump.raw import read_raw
 from leirapump.stress import deck_devices, stress
 
-WINDOW = 2e-6        # averaging window at the end of a run
+WINDOW = 2e-6        # averaging window at the end of a start-up run
+RAIL_WINDOW = 10e-6  # a regulated rail is judged over this window at the end of a run
+CYCLE = 500e-9       # the pump's own cycle (2 MHz)
+VCL_TARGET = -2.40
+NO_LOAD_WINDOW = 25e-6  # at least five skip periods
 SETTLE_BAND = 0.02   # both rails within 2 % of their final value
 STEP_SEARCH = 2e-6   # the VCI ramp at power-up is not the step
 
@@ -70,8 +74,8 @@ def startup(columns, run_dir):
 
 def load(columns, run_dir):
     time = vector(columns, "time")
-    start, stop = end_window(time)
-    figures = rails(columns)
+    start, stop = time[-1] - RAIL_WINDOW, time[-1]
+    figures = settled_rails(columns)
     p_in = [v * -i for v, i in zip(vector(columns, "vci_src"), branch(columns, "vvci"))]
     p_ddvdh = [v * i for v, i in zip(vector(columns, "ddvdh"), branch(columns, "vmddvdh"))]
     p_vcl = [-v * i for v, i in zip(vector(columns, "vcl"), branch(columns, "vmvcl"))]
@@ -79,8 +83,29 @@ def load(columns, run_dir):
     return figures, None
 
 
+def settled_rails(columns):
+    """Rails judged over the last RAIL_WINDOW as their worst cycle average, so that a rail still
+    moving fails: DDVDH as its lowest, VCL as the one farthest from its target. Ripple is the peak
+    to peak over the whole window, and drift the last cycle average less the first."""
+    time = vector(columns, "time")
+    start, stop = time[-1] - RAIL_WINDOW, time[-1]
+    if start < time[0]:
+        raise ValueError(f"the run is shorter than the {RAIL_WINDOW * 1e6:g} us window")
+    ddvdh, vcl = vector(columns, "ddvdh"), vector(columns, "vcl")
+    ddvdh_cycles = measure.cycle_means(time, ddvdh, start, stop, CYCLE)
+    vcl_cycles = measure.cycle_means(time, vcl, start, stop, CYCLE)
+    return {
+        "ddvdh_v": min(ddvdh_cycles),
+        "vcl_v": measure.farthest(vcl_cycles, VCL_TARGET),
+        "ddvdh_ripple_mv": 1e3 * measure.ripple(time, ddvdh, start, stop),
+        "vcl_ripple_mv": 1e3 * measure.ripple(time, vcl, start, stop),
+        "ddvdh_drift_mv": 1e3 * (ddvdh_cycles[-1] - ddvdh_cycles[0]),
+        "vcl_drift_mv": 1e3 * (vcl_cycles[-1] - vcl_cycles[0]),
+    }
+
+
 def typical(columns, run_dir):
-    return rails(columns), None
+    return settled_rails(columns), None
 
 
 def linestep(columns, run_dir):
@@ -100,9 +125,9 @@ def linestep(columns, run_dir):
 
 
 def noload(columns, run_dir):
-    """Mean VCI current over the last 8 us, long enough to hold several skipped cycles."""
+    """Mean VCI current over the last 25 us, at least five skip periods."""
     time = vector(columns, "time")
-    start, stop = time[-1] - 4 * WINDOW, time[-1]
+    start, stop = time[-1] - NO_LOAD_WINDOW, time[-1]
     current = [-i for i in branch(columns, "vvci")]
     return {"ivci_ua": 1e6 * measure.mean(time, current, start, stop)}, None
 
@@ -110,11 +135,11 @@ def noload(columns, run_dir):
 BENCHES = {"typ": typical, "startup": startup, "load": load, "linestep": linestep, "noload": noload}
 
 
-def main(argv=None):
+def main(argv=None, run_dir=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         raise SystemExit(f"usage: python3 -m leirapump.post {{{','.join(BENCHES)}}}")
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run_dir = Path(run_dir or os.environ.get("SIGNOFF_DIR", "."))
     raw = run_dir / f"{argv[0]}.raw"
     if not raw.is_file():
         raise SystemExit(f"{raw} is missing: the deck did not write it")

@@ -78,3 +78,35 @@ def test_garbled_input_fails(time, value):
 def test_empty_window_fails():
     with pytest.raises(ValueError):
         measure.mean([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 5.0, 6.0)
+
+
+def test_cycle_means_of_a_ramp_with_ripple():
+    # ramp of 1 V/us with a 2 MHz sine on top: each 500 ns mean is the ramp at the middle of its cycle
+    time = [k * 1e-9 for k in range(3001)]
+    value = [1e6 * t + 0.05 * math.sin(2 * math.pi * 2e6 * t) for t in time]
+    means = measure.cycle_means(time, value, 0.5e-6, 3e-6, 500e-9)
+    assert len(means) == 5
+    for k, found in enumerate(means):
+        assert found == pytest.approx(0.75 + 0.5 * k, abs=1e-3)
+
+
+def test_cycle_means_leave_out_a_part_period():
+    time = [k * 1e-9 for k in range(2001)]
+    assert len(measure.cycle_means(time, [1.0] * 2001, 0.0, 1.7e-6, 500e-9)) == 3
+
+
+def test_cycle_means_need_a_whole_period():
+    time = [k * 1e-9 for k in range(2001)]
+    with pytest.raises(ValueError):
+        measure.cycle_means(time, [1.0] * 2001, 0.0, 0.4e-6, 500e-9)
+    with pytest.raises(ValueError):
+        measure.cycle_means(time, [1.0] * 2001, 0.0, 1e-6, 0.0)
+
+
+def test_farthest_in_both_orders_and_either_side():
+    assert measure.farthest([-2.39, -2.43, -2.41], -2.40) == -2.43
+    assert measure.farthest([-2.41, -2.43, -2.39], -2.40) == -2.43
+    assert measure.farthest([-2.38, -2.41], -2.40) == -2.38
+    assert measure.farthest([-2.41, -2.38], -2.40) == -2.38
+    with pytest.raises(ValueError):
+        measure.farthest([], -2.40)

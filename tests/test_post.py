@@ -102,3 +102,36 @@ def test_noload_current(tmp_path):
     write_raw(tmp_path / "noload.raw", columns)
     figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
     assert figures["ivci_ua"] == pytest.approx(500)
+
+
+def drifting_columns(drift_per_us, stop=12e-6, points=12001):
+    time = [stop * k / (points - 1) for k in range(points)]
+    ripple = [0.015 * math.sin(2 * math.pi * 4e6 * t) for t in time]
+    return {
+        "time": time,
+        "v(ddvdh)": [5.3 + r for r in ripple],
+        "v(vcl)": [-2.40 - drift_per_us * 1e6 * (t - 2e-6) + r for t, r in zip(time, ripple)],
+        "v(vci_src)": [3.0] * points,
+        "i(vvci)": [-500e-6] * points,
+        "i(vmddvdh)": [100e-6] * points,
+        "i(vmvcl)": [50e-6] * points,
+    }
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_load_reads_a_moving_rail_at_its_worst_cycle(tmp_path, sign):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "load.raw", drifting_columns(sign * 3e-3))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    # 3 mV/us from 2 us: the last cycle (centre 11.75 us) is 29.25 mV off, the first 0.75 mV
+    assert figures["vcl_v"] == pytest.approx(-2.40 - sign * 29.25e-3, abs=2e-4)
+    assert figures["vcl_drift_mv"] == pytest.approx(-sign * 28.5, abs=0.2)
+    assert figures["ddvdh_v"] == pytest.approx(5.3, abs=1e-3)
+    assert figures["ddvdh_drift_mv"] == pytest.approx(0, abs=0.2)
+
+
+def test_load_needs_the_whole_window(tmp_path):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "load.raw", drifting_columns(0, stop=8e-6, points=8001))
+    with pytest.raises(ValueError):
+        post.load(read_raw(tmp_path / "load.raw"), tmp_path)

@@ -1,0 +1,92 @@
+"""Run a converter bench from the stored operating point of its corner, supply and load.
+
+A signoff command bench: python3 -m leirapump.resume BENCH, from the project's root, with the
+SIGNOFF_* variables set. It places the stored node voltages (op.ic) and the calibration logic,
+resumed in its run state with the stored trim code (resume.vvp), beside the deck, runs ngspice
+and prints the bench's figures.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from leirapump import post
+
+ROOT = Path(__file__).resolve().parent.parent
+OP_FOLDER = ROOT / "benches" / "op"
+DEFAULT_IVCL = "50u"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FAILURE = re.compile(r"error|fatal|abort|too small|no such|unable|undefined", re.I)
+TRIM_NODE = re.compile(r"^\.ic v\(xdut\.trim([0-4])\)\s*=\s*(\S+)", re.I | re.M)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*\s*", str(text), re.I)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+
+
+def op_name(corner, vdd, ivcl):
+    """File name of a stored operating point, such as ss_hot_vci2.80_vcl50ua.ic."""
+    return f"{corner}_vci{spice_number(vdd):.2f}_vcl{spice_number(ivcl) * 1e6:g}ua.ic"
+
+
+def trim_code(op_text, vcore):
+    """The trim code held by the stored run, read from the logic's five trim outputs."""
+    bits = {int(bit): float(volts) for bit, volts in TRIM_NODE.findall(op_text)}
+    if sorted(bits) != [0, 1, 2, 3, 4]:
+        raise ValueError("the stored operating point lacks one of the trim outputs")
+    threshold = spice_number(vcore) / 2
+    for bit, volts in bits.items():
+        if abs(volts - threshold) < 0.25 * threshold:
+            raise ValueError(f"trim bit {bit} is stored at {volts} V, between the logic levels")
+    return sum(1 << bit for bit, volts in bits.items() if volts > threshold)
+
+
+def deck(bench, header, netlist, op_file, ivcl_given):
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT))
+    title, _, rest = body.partition("\n")
+    rest = rest.replace(".include op.ic", f'.include "{op_file}"')
+    rest = re.sub(r"(?im)^\.end\s*$", "", rest)
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"']
+    if not ivcl_given:
+        lines.append(f".param ivcl={DEFAULT_IVCL}")
+    return "\n".join(lines) + "\n" + rest.rstrip() + "\n.end\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("load", "linestep"):
+        raise SystemExit("usage: python3 -m leirapump.resume {load,linestep}")
+    bench = argv[0]
+    try:
+        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "vcore")}
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    ivcl = os.environ.get("SIGNOFF_IVCL")
+    folder = Path(env["dir"])
+    op_file = OP_FOLDER / op_name(env["corner"], env["vdd"], ivcl or DEFAULT_IVCL)
+    if not op_file.is_file():
+        raise SystemExit(f"{op_file} is missing: make ops stores it")
+    code = trim_code(op_file.read_text(), env["vcore"])
+    print(f"stored operating point {op_file.name}, trim code {code}")
+
+    subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
+                    str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
+    (folder / "resume.sp").write_text(deck(bench, env["header"], env["netlist"], op_file, ivcl is not None))
+    done = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "resume.log").write_text(done.stdout + done.stderr)
+    # Only the lines that tell of a failure go on, so that no value that ngspice prints is taken
+    # for one of the bench's figures.
+    for line in (done.stdout + done.stderr).split("\n"):
+        if FAILURE.search(line):
+            print(line)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder / 'resume.log'}")
+    return post.main([bench], folder)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
