@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -13,6 +13,20 @@ rtl: build/rtl/cal_logic.vvp
 build/rtl/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# The drawn power stage. Magic draws the kit's devices at build time; gdstk places and wires them.
+layout: build/layout/dsdo_stage.gds
+
+build/layout/dsdo_stage.gds: layout/power_stage.py layout/devices.tcl cells/dsdo_stage.spice
+	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/power_stage.py
+
+drc lvs pex: layout
+	$(SIGNOFF) run signoff/power_stage.toml --only $@
+
+layout-png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/layout/dsdo_stage.gds -rd png=doc/layout.png
 
 # DESIGN TABLES
 tables:
@@ -25,6 +39,11 @@ benches/stress_save.inc: benches/converter.inc $(CELLS) leirapump/stress.py
 	$(PYTHON) -m leirapump.stress --save benches/converter.inc $(CELLS) > $@.tmp
 	mv $@.tmp $@
 
+# STORED OPERATING POINTS
+# The load and line-step benches start from these; remake them after any change to a cell.
+ops: rtl layout
+	$(PYTHON) -m leirapump.ops
+
 # WHOLE CONVERTER AT TYPICAL
 typ: rtl
 	$(SIGNOFF) sim signoff/leira_pump.toml typ --corner tt
@@ -35,7 +54,7 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending

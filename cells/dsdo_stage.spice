@@ -10,8 +10,8 @@ xp2v_1 vb g_p2v_1 s2_1 vcore sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=6
 xn2_1 s2_1 g_n2_1 c1n s2_1 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 72 ohm at ss_hot, 2.4 V drive from VCI less VB
 
 * CAPACITOR 1, BOTTOM PLATE TO VCI (S3)
-xs3o_1 vci g_s3_1 s3_1 vci sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 166 ohm at ss_hot, 2.8 V drive
-xs3i_1 s3_1 vss c1n s3_1 sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 166 ohm at ss_hot, 2.8 V drive
+xs3o_1 vci g_s3_1 s3_1 vci sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 145 ohm at ss_hot, 2.8 V drive, 360 ohm for the pair at 64 um once extracted
+xs3i_1 s3_1 vss c1n s3_1 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 145 ohm at ss_hot, 2.8 V drive, 360 ohm for the pair at 64 um once extracted
 
 * CAPACITOR 1, TOP PLATE TO DDVDH (S4)
 xs4o_1 ddvdh g_s4_1 s4_1 ddvdh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 175 ohm at ss_hot, 2.2 V drive from DDVDH less VCI
@@ -35,8 +35,8 @@ xp2v_2 vb g_p2v_2 s2_2 vcore sky130_fd_pr__pfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=6
 xn2_2 s2_2 g_n2_2 c2n s2_2 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48 ; 72 ohm at ss_hot, 2.4 V drive from VCI less VB
 
 * CAPACITOR 2, BOTTOM PLATE TO VCI (S3)
-xs3o_2 vci g_s3_2 s3_2 vci sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 166 ohm at ss_hot, 2.8 V drive
-xs3i_2 s3_2 vss c2n s3_2 sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 ; 166 ohm at ss_hot, 2.8 V drive
+xs3o_2 vci g_s3_2 s3_2 vci sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 145 ohm at ss_hot, 2.8 V drive, 360 ohm for the pair at 64 um once extracted
+xs3i_2 s3_2 vss c2n s3_2 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 145 ohm at ss_hot, 2.8 V drive, 360 ohm for the pair at 64 um once extracted
 
 * CAPACITOR 2, TOP PLATE TO DDVDH (S4)
 xs4o_2 ddvdh g_s4_2 s4_2 ddvdh sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64 ; 175 ohm at ss_hot, 2.2 V drive from DDVDH less VCI
@@ -53,21 +53,4 @@ xs6i_2 s6_2 vss c2n s6_2 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=
 * DDVDH PRECHARGE
 xpre vci ddvdh ddvdh ddvdh sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 ; holds 100 uA of load a diode below VCI
 
-* WELLS
-* Only the wells on a supply are drawn. The kit's well diodes carry a series resistance of
-* 900e-12 ohm over their area, and on an inner node of a stack that stalls the ngspice
-* transient (timestep too small), so the wells at s1, s2, s3, s4, s5, s6 and vcl are left out.
-xdnw_n1_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=371 perim=77 ; deep n-well of N1, 90 um
-xdnw_n1_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=371 perim=77 ; deep n-well of N1, 90 um
-xdnw_n2_1 vss vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=308 perim=70 ; deep n-well of N2, 60 um
-xdnw_n2_2 vss vcore sky130_fd_pr__model__parasitic__diode_ps2dn area=308 perim=70 ; deep n-well of N2, 60 um
-xdnw_s5_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=201 perim=58 ; deep n-well of the inner S5 device, 16 um
-xdnw_s5_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=201 perim=58 ; deep n-well of the inner S5 device, 16 um
-xnw_p2_1 vss vcore sky130_fd_pr__model__parasitic__diode_pd2nw area=876 perim=147 ; shared n-well of P2g and P2v, 480 um
-xnw_p2_2 vss vcore sky130_fd_pr__model__parasitic__diode_pd2nw area=876 perim=147 ; shared n-well of P2g and P2v, 480 um
-xnw_s3_1 vss vci sky130_fd_pr__model__parasitic__diode_pd2nw area=187 perim=55 ; n-well of the outer S3 device, 64 um
-xnw_s3_2 vss vci sky130_fd_pr__model__parasitic__diode_pd2nw area=187 perim=55 ; n-well of the outer S3 device, 64 um
-xnw_s4_1 vss ddvdh sky130_fd_pr__model__parasitic__diode_pd2nw area=216 perim=59 ; n-well of the outer S4 device, 80 um
-xnw_s4_2 vss ddvdh sky130_fd_pr__model__parasitic__diode_pd2nw area=216 perim=59 ; n-well of the outer S4 device, 80 um
-xnw_pre vss ddvdh sky130_fd_pr__model__parasitic__diode_pd2nw area=117 perim=46 ; n-well of the precharge device, 20 um
 .ends dsdo_stage

@@ -20,10 +20,11 @@ xdrv s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s
 xstage g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1
 + g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2
 + c1p c1n c2p c2n ddvdh vcl vb vci vcore vss dsdo_stage
+xwells vci vcore ddvdh vss dsdo_wells
 
 * REGULATION
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref vss error_amp
-xcc out vb skip_req vcl_en vci vcore vref vss charge_control
+xcc out vb tap skip_req vcl_en vci vcore vref vss charge_control
 
 * FLYING CAPACITORS
 * 100 pF each as four 25 pF MIM units at 2 fF/um2
@@ -37,13 +38,14 @@ xc2c c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
 xc2d c2p c2n sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8
 
 * OUTPUT CAPACITORS
-* 300 pF each as six 50 pF units
-xcda ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
-xcdb ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
-xcdc ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
-xcdd ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
-xcde ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
-xcdf ddvdh vss sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+* 300 pF each as six 50 pF units. The DDVDH capacitor is returned to VCI, across which it holds
+* about VCI; returned to ground it would hold DDVDH, 6.2 V at ff_hot.
+xcda ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdb ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdc ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdd ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcde ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
+xcdf ddvdh vci sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
 xcla vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
 xclb vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1
 xclc vss vcl sky130_fd_pr__cap_mim_m3_1 w=158.1 l=158.1

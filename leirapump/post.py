@@ -125,11 +125,17 @@ def linestep(columns, run_dir):
 
 
 def noload(columns, run_dir):
-    """Mean VCI current over the last 25 us, at least five skip periods."""
+    """Unloaded start-up and the mean VCI current over the last 25 us, at least five skip periods."""
     time = vector(columns, "time")
-    start, stop = time[-1] - NO_LOAD_WINDOW, time[-1]
+    figures = settled_rails(columns)
+    start = enable_time(columns)
+    finals = {"ddvdh": measure.mean(time, vector(columns, "ddvdh"), time[-1] - WINDOW, time[-1]),
+              "vcl": measure.mean(time, vector(columns, "vcl"), time[-1] - WINDOW, time[-1])}
+    figures["time_us"] = 1e6 * max(measure.settling_time(time, vector(columns, rail), final, SETTLE_BAND, start)
+                                   for rail, final in finals.items())
     current = [-i for i in branch(columns, "vvci")]
-    return {"ivci_ua": 1e6 * measure.mean(time, current, start, stop)}, None
+    figures["ivci_ua"] = 1e6 * measure.mean(time, current, time[-1] - NO_LOAD_WINDOW, time[-1])
+    return figures, None
 
 
 BENCHES = {"typ": typical, "startup": startup, "load": load, "linestep": linestep, "noload": noload}

@@ -76,7 +76,9 @@ def main(argv=None):
     subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
                     str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
     (folder / "resume.sp").write_text(deck(bench, env["header"], env["netlist"], op_file, ivcl is not None))
-    done = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, capture_output=True, text=True)
+    # ngspice reads $ROOT in the included files from the environment
+    done = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"ROOT": str(ROOT)})
     (folder / "resume.log").write_text(done.stdout + done.stderr)
     # Only the lines that tell of a failure go on, so that no value that ngspice prints is taken
     # for one of the bench's figures.

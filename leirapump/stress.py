@@ -1,19 +1,23 @@
-"""Largest voltage between any two terminals of the power-stage and driver devices.
+"""Largest voltage between any two terminals of any device of the IP.
 
-The device list comes from the SPICE cells themselves: every transistor inside the named
-blocks, flattened to the node names that ngspice saves. A transistor's terminals are drain,
-gate, source and body, plus the deep n-well of an isolated p-well (the cathode of a pw2dn
-diode whose anode is its body). Well-to-substrate junctions are no transistor terminals and
-are not counted: S4's outer n-well sits at DDVDH by design.
+The device list comes from the SPICE cells themselves: every transistor, MIM capacitor and
+poly resistor inside the named blocks (by default the whole converter), flattened to the node
+names that ngspice saves. A transistor's terminals are drain, gate, source and body, plus the
+deep n-well of an isolated p-well (the cathode of a pw2dn diode whose anode is its body). A MIM
+capacitor has its two plates and a poly resistor its two ends and its body. Well-to-substrate
+junctions are no device terminals and are not counted: S4's outer n-well sits at DDVDH by design.
 """
 import argparse
 import sys
 from pathlib import Path
 
+import numpy
+
 from leirapump.measure import worst
 from leirapump.raw import read_raw
 
 FETS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+PASSIVES = {"sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"), "sky130_fd_pr__res_high_po": ("r1", "r2", "b")}
 DEEP_WELL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 TOP = "<deck>"
 
@@ -78,6 +82,10 @@ def flatten(cells, top, prefix, nets, blocks, inside=False):
             if len(nodes) != 4:
                 raise ValueError(f"{path}: a transistor needs four nodes")
             devices.append({"name": path, "terminals": dict(zip("dgsb", (net(n) for n in nodes)))})
+        elif inside and model in PASSIVES:
+            if len(nodes) != len(PASSIVES[model]):
+                raise ValueError(f"{path}: {model} needs {len(PASSIVES[model])} nodes")
+            devices.append({"name": path, "terminals": dict(zip(PASSIVES[model], (net(n) for n in nodes)))})
         elif inside and model == DEEP_WELL:
             diodes.append((net(nodes[0]), net(nodes[1])))
     for anode, cathode in diodes:
@@ -92,7 +100,7 @@ def save_nets(devices):
     return nets
 
 
-def deck_devices(paths, blocks=("dsdo_stage", "gate_drivers")):
+def deck_devices(paths, blocks=("leira_pump",)):
     """Devices of the named blocks in a whole bench deck and the cells it uses."""
     cells = parse_cells(paths)
     if TOP not in cells:
@@ -105,12 +113,16 @@ def deck_devices(paths, blocks=("dsdo_stage", "gate_drivers")):
 
 def stress(columns, devices):
     """(volts, device, terminal pair) of the largest terminal-to-terminal voltage."""
+    arrays = {}
+
     def wave(node):
         if node == "0":
             return None
         for key in (node, f"v({node})"):
             if key in columns:
-                return columns[key]
+                if key not in arrays:
+                    arrays[key] = numpy.asarray(columns[key], dtype=float)
+                return arrays[key]
         raise KeyError(f"node {node} was not saved")
 
     candidates = []
@@ -123,11 +135,11 @@ def stress(columns, devices):
                 if a is None and b is None:
                     continue
                 if a is None:
-                    peak = max(abs(x) for x in b)
+                    peak = float(numpy.max(numpy.abs(b)))
                 elif b is None:
-                    peak = max(abs(x) for x in a)
+                    peak = float(numpy.max(numpy.abs(a)))
                 else:
-                    peak = max(abs(x - y) for x, y in zip(a, b))
+                    peak = float(numpy.max(numpy.abs(a - b)))
                 candidates.append((peak, device["name"], f"{first}-{second}"))
     return worst(candidates, key=lambda item: item[0])
 
@@ -135,7 +147,7 @@ def stress(columns, devices):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("files", nargs="+", help="the bench deck (or its fixture) and every cell file it uses")
-    parser.add_argument("--blocks", default="dsdo_stage,gate_drivers")
+    parser.add_argument("--blocks", default="leira_pump")
     parser.add_argument("--save", action="store_true", help="print the .save lines that the deck needs")
     parser.add_argument("--raw", help="ngspice raw file of the run")
     args = parser.parse_args(argv)

@@ -7,7 +7,10 @@ from tests.test_stress import write_raw
 
 DECK = """
 converter trial
-xdut vci ddvdh vcl 0 dsdo_stage
+xdut vci ddvdh vcl 0 leira_pump
+.subckt leira_pump vci ddvdh vcl vss
+xstage vci ddvdh vcl vss dsdo_stage
+.ends
 .subckt dsdo_stage vci ddvdh vcl vss
 xs ddvdh vci vcl vss switch_cell
 .ends
@@ -50,7 +53,7 @@ def test_startup_figures(tmp_path):
     assert figures["ddvdh_v"] == pytest.approx(5.2, abs=2e-3)
     # drain (DDVDH, 5.2 V) against source (VCL, -2.4 V)
     assert figures["stress_v"] == pytest.approx(7.6 + 0.02, abs=0.01)
-    assert "xdut.xs.xm" in note
+    assert "xdut.xstage.xs.xm" in note
 
 
 def test_load_figures(tmp_path):
@@ -102,6 +105,9 @@ def test_noload_current(tmp_path):
     write_raw(tmp_path / "noload.raw", columns)
     figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
     assert figures["ivci_ua"] == pytest.approx(500)
+    # the slower rail, VCL, with 3 us: 3 us * ln(50) after enable
+    assert figures["time_us"] == pytest.approx(3 * math.log(50), abs=0.05)
+    assert figures["vcl_v"] == pytest.approx(-2.4, abs=1e-3)
 
 
 def drifting_columns(drift_per_us, stop=12e-6, points=12001):

@@ -49,3 +49,32 @@ def test_resume_refuses_to_run_outside_signoff(monkeypatch):
         resume.main(["load"])
     with pytest.raises(SystemExit):
         resume.main(["nokit"])
+
+
+def test_stored_conditions_keep_only_the_converter_nodes():
+    from leirapump import ops
+    assert ops.kept(".ic v(xdut.xcc.target) = 1.2\n")
+    assert ops.kept(".ic v(ddvdh) = 5.6\n")
+    assert ops.kept("* Recorded at simulation time: 4.8e-05\n")
+    assert not ops.kept(".ic v(vci_src) = 3\n")
+    assert not ops.kept(".ic v(ddvdh_load) = 5.6\n")
+
+
+def test_points_cover_each_row_supply_and_load():
+    from leirapump import ops
+    found = ops.points()
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        for vdd in (2.8, 3.3):
+            for ivcl in ("0", "50u"):
+                assert (corner, vdd, ivcl) in found
+    assert ("tt", 3.0, "50u") in found
+    assert len(found) == 17
+
+
+def test_stored_points_come_from_the_signed_off_circuit():
+    import tomllib
+    from leirapump.resume import ROOT
+    stored = tomllib.loads((ROOT / "benches" / "op.toml").read_text())
+    signed = tomllib.loads((ROOT / "signoff" / "leira_pump.toml").read_text())
+    for key in ("include", "library", "cell", "spice"):
+        assert stored.get(key) == signed.get(key), key

@@ -105,3 +105,33 @@ def test_truncated_raw_fails(tmp_path):
 
 def test_save_list_names_every_terminal(devices):
     assert stress.save_nets(devices) == ["g", "p", "vci", "xdut.xs.mid", "xdut.xs.pw"]
+
+
+PASSIVE_CELL = """
+.subckt rail_t out vcl vci vss
+xcap out vci sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xres vci vcl vss sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+"""
+
+
+def test_capacitor_and_resistor_are_counted(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(PASSIVE_CELL)
+    devices = stress.flatten(stress.parse_cells([cell]), "rail_t", "xdut", ["ddvdh", "vcl", "vci", "0"], {"rail_t"})
+    assert {d["name"]: d["terminals"] for d in devices} == {
+        "xdut.xcap": {"c0": "ddvdh", "c1": "vci"},
+        "xdut.xres": {"r1": "vci", "r2": "vcl", "b": "0"},
+    }
+    for ddvdh, vcl, expected, name in ((6.2, -2.4, 5.4, "xdut.xres"), (9.3, -1.0, 6.3, "xdut.xcap")):
+        columns = {"time": [0.0, 1e-9], "v(ddvdh)": [3.0, ddvdh], "v(vcl)": [0.0, vcl], "v(vci)": [3.0, 3.0]}
+        write_raw(tmp_path / "run.raw", columns)
+        peak, found, _ = stress.stress(read_raw(tmp_path / "run.raw"), devices)
+        assert (peak, found) == (pytest.approx(expected), name)
+
+
+def test_passive_with_wrong_node_count_fails(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt bad_t a b\nxcap a b b sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n.ends\n")
+    with pytest.raises(ValueError):
+        stress.flatten(stress.parse_cells([cell]), "bad_t", "xdut", ["a", "b"], {"bad_t"})
