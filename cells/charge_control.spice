@@ -1,8 +1,8 @@
-.subckt charge_control out vb skip_req vcl_en vci vcore vref vss
+.subckt charge_control out vb tap skip_req vcl_en vci vcore vref vss
 
 * BIAS
 * The bias amplifier forces VREF across res_bias, so every current below is VREF/R and the
-* skip threshold keeps the temperature coefficient of one Vgs only.
+* skip threshold and the VX floor are ratios of res_high_po.
 xres_tail bias_tail vss vss sky130_fd_pr__res_high_po w=0.35 l=450 ; 1 uA tail at 0.45 V, no start-up state
 xbias_in_ref bias_mirror vref bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 8 um2 for a few mV of bias error
 xbias_in_set bias_drive bias_set bias_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pairs with bias_in_ref
@@ -16,20 +16,54 @@ xbias_p2 bias_p bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58
 xbias_p_to_n bias_n bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
 xbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA unit, every NMOS copy uses it
 
+* FLOOR REFERENCE
+* A second pass device on bias_drive copies VREF/res_bias exactly, so floor_half sits at
+* VCI - VX_min/2 with no mirror in the path. Half of VX_min is used because the full drop
+* would leave the pass device no drain voltage at VCI 2.8 V.
+xfloor_pass floor_half bias_drive floor_set vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twin of bias_pass
+xres_floor_set floor_set vss vss sky130_fd_pr__res_high_po w=0.35 l=600 ; twin of res_bias
+xres_floor_half vci floor_half vss sky130_fd_pr__res_high_po w=0.35 l=617.3 ; VX_min/2 = 1.23 V
+xfloor_half_track floor_half vci sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, follows VCI steps like replica_mid
+
+* FLOOR REPLICA
+* The replica is one half of the target path at the same density as sense_sink. The servo
+* sets floor_drive so that the replica's VX is VX_min, and the same gate sets the floor
+* share of I_ctl, so the floor follows the follower threshold over temperature.
+xres_replica_a vci replica_r vss sky130_fd_pr__res_high_po w=0.35 l=835 ; twice res_target at half the current
+xres_replica_b replica_r replica_target vss sky130_fd_pr__res_high_po w=0.35 l=835 ; second half
+xreplica_track replica_target vci sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, follows VCI steps like target
+xreplica_sink replica_target floor_drive replica_sink_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one floor unit
+xres_replica_sink replica_sink_source vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; degenerated, unit ratio set by resistors
+xreplica vci replica_target replica_source replica_source sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA, density of sense_sink
+xreplica_bias replica_source bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA less the divider's 0.5 uA
+xres_replica_top vci replica_mid vss sky130_fd_pr__res_high_po w=0.35 l=2400 ; halves the replica VX
+xres_replica_bottom replica_mid replica_source vss sky130_fd_pr__res_high_po w=0.35 l=2400 ; matches res_replica_top
+xreplica_mid_top replica_mid vci sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, capacitive twin of the divider
+xreplica_mid_bottom replica_mid replica_source sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
+
+* FLOOR SERVO
+* The pair is degenerated so that its 1 uA tail slews floor_drive at 0.1 V/us from power-up
+* while Gm stays near 3.5 uS for a slow loop.
+xservo_tail servo_tail bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
+xres_servo_mid servo_tail servo_mid_source vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
+xres_servo_ref servo_tail servo_ref_source vss sky130_fd_pr__res_high_po w=0.35 l=200 ; matches res_servo_mid
+xservo_in_mid servo_mirror replica_mid servo_mid_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 um2
+xservo_in_ref floor_drive floor_half servo_ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches servo_in_mid
+xservo_load_mid servo_mirror servo_mirror vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode on the replica side, long against the 1 V drain difference
+xservo_load_ref floor_drive servo_mirror vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy
+xservo_comp floor_drive vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, servo crossover estimated near 100 kHz
+
 * CONTROL CURRENT
-* I_ctl = (out - Vgs)/res_degen is folded twice so that its sink can sit at the low end of
-* the target resistor, which is below 1 V at VCI 2.8 V.
-xcontrol_in control_fold out control_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1/gm small against res_degen
-xres_degen control_source vss vss sky130_fd_pr__res_high_po w=0.35 l=425 ; dVX/dout near 1.4
-xcontrol_fold control_fold control_fold vci vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; long for output resistance, leaves control_in 0.5 V of drain at VCI 2.8 V
-xcontrol_copy control_sink control_fold vci vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1, its drain sees every VCI step
-xcontrol_skip skip_sense control_fold vci vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1
-xcontrol_sink control_sink control_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; weak inversion, saturates below 0.2 V
-xcontrol_out control_cascode control_sink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1:1
-xcontrol_shield target_low shield_bias control_cascode vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds VX against VCI steps
-xshield_feed shield_bias bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
-xres_shield shield_bias shield_diode vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 0.2 V above the diode
-xshield_diode shield_diode shield_diode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 V at 1 uA, leaves control_out 0.45 V
+* I_ctl is the floor current plus (out - Vgs - 0.6 V)/600k. The 0.6 V comes from VREF through
+* res_shift, so the demand path holds no VCI-referenced device and the floor sits at a demand
+* of about 1.25 to 1.6 V, inside the amplifier's linear output range.
+xcontrol_in target_low out control_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, its drain follows VCI
+xres_degen control_source vss vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 Mohm
+xres_shift vref control_source vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 0.6 V with res_degen, 600 kohm Thevenin
+xfloor_sink1 target_low floor_drive floor_sink_source1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; floor unit, twin of replica_sink
+xres_floor_sink1 floor_sink_source1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; twin of res_replica_sink
+xfloor_sink2 target_low floor_drive floor_sink_source2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second unit
+xres_floor_sink2 floor_sink_source2 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; twin of res_replica_sink
 
 * TARGET
 xres_target vci target vss sky130_fd_pr__res_high_po w=0.35 l=835 ; 1.7 V at 2 uA, VX = I_ctl R + Vgs
@@ -37,10 +71,10 @@ xres_dead target target_low vss sky130_fd_pr__res_high_po w=0.35 l=12 ; 24 mV be
 xtarget_filter target vci sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF against kicks through the sense gates, pole near 400 kHz
 
 * CLAMP REFERENCE
-* VB is held below about 0.9 V in every state, because the P2v switch of the stage has its
-* gate at GND when off and would conduct above its threshold.
-xres_clamp_top vref clamp_ref vss sky130_fd_pr__res_high_po w=0.35 l=300 ; 0.87 V with the replica current
-xres_clamp_bottom clamp_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=420 ; 1.7 uA from VREF
+* VB is held below about 1.05 V, above VCI 3.4 V less VX_min, to protect P2v and its
+* n-well at VCORE if the floor is not yet settled.
+xres_clamp_top vref clamp_ref vss sky130_fd_pr__res_high_po w=0.35 l=100 ; 1.05 V with the replica current
+xres_clamp_bottom clamp_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=420 ; takes the replica's 1 uA and 1.5 uA from VREF
 xclamp_feed clamp_gate bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
 xclamp_replica clamp_gate clamp_gate clamp_ref vb sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; density of clamp_sink at Ia, body matches at the clamp
 
@@ -91,22 +125,34 @@ xstanding6 vb bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 a
 * FOLLOWER
 xfollower vci follower_gate vb vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 2 mA at 1.6 V gate drive, tt
 
-* ISOLATED WELL
-* The sense devices and the clamp replica share one isolated p-well at vb, in a deep n-well
-* at vci. The well diodes are left out on purpose: the kit's pw2dn and ps2dn models carry a
-* series resistance of 900e-12 ohm that makes ngspice 45 ill-conditioned, which shows up as
-* several uA of false supply current and failed operating points.
+* ISOLATED WELLS
+* The sense devices and the clamp replica share one isolated p-well at vb, and the floor
+* replica has its own at replica_source, each in a deep n-well at vci. The well diodes are
+* left out: the kit's pw2dn and ps2dn models carry a series resistance of 900e-12 ohm that
+* makes ngspice 45 ill-conditioned, which shows up as several uA of false supply current and
+* failed operating points.
 
 * SKIP COMPARATOR
-xskip_floor skip_sense bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.6 l=2 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; trips at VX of 2.5 V
-xskip_hyst_source skip_hyst bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 50 nA, 40 mV of VX
-xskip_hyst_switch skip_sense skip_low skip_hyst vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum switch
-xskip_inv1_p skip_low skip_sense vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
-xskip_inv1_n skip_low skip_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
-xskip_inv2_p skip_high skip_low vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for a mid trip
-xskip_inv2_n skip_high skip_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xskip_out_p skip_req skip_high vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 ns into 20 fF at VCORE 1.6 V
-xskip_out_n skip_req skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
+* The resistor in the tap-side source puts the trip near -4 mV (3.2 mV across it at 0.5 uA,
+* about 1 mV more from the pair), a ratio of res_high_po, so it holds over temperature. The
+* cascodes keep the output swing off the tap, which a 0.2 pF route would otherwise pass on
+* to the amplifier input.
+xskip_tail skip_tail bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
+xres_skip_offset skip_tail skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=5.5 ; 6.4 kohm
+xskip_in_tap skip_tap_drain tap skip_tap_source vci sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2 for under 1 mV of offset, well at VCI raises Vsg
+xskip_in_ref skip_ref_drain vss skip_tail vci sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches skip_in_tap
+xskip_cascode_tap skip_out vss skip_tap_drain skip_tap_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate at GND, own well for a low Vsg
+xskip_cascode_ref skip_mirror vss skip_ref_drain skip_ref_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches skip_cascode_tap
+xskip_load_ref skip_mirror skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, low Vgs for the cascode's drain
+xskip_load_tap skip_out skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches skip_load_ref
+xskip_gain skip_low skip_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on skip_out, which the pair charges with tens of nA near the trip
+xskip_gain_load skip_low bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, the load's current
+xskip_inv1_p skip_high skip_low vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
+xskip_inv1_n skip_high skip_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
+xskip_inv2_p skip_high_b skip_high vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for a mid trip
+xskip_inv2_n skip_high_b skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xskip_out_p skip_req skip_high_b vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 ns into 20 fF at VCORE 1.6 V
+xskip_out_n skip_req skip_high_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
 
 * HOLD
 * hold defaults high through a weak pull-up, so the follower stays off until vcl_en is

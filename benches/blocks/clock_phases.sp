@@ -52,7 +52,7 @@ tran 0.2n 2.25u
 let vh = 0.5*v(vcore)[0]
 
 * CLOCK REFERENCE
-* The run flop takes pump_en at the edge near 385 ns, which starts Q1. Timing is read over the cycle from 885 ns.
+* The first edge after release, near 385 ns, starts Q1. Timing is read over the cycle from 885 ns.
 let t0 = -1
 let t1 = -1
 meas tran t0 when v(clk)=$&vh rise=8 > /dev/null
@@ -91,6 +91,30 @@ foreach name p2g_1 p2v_1 n2_1 s1_1 s3_1 s4_1 s5_1 s6_1 p2g_2 p2v_2 n2_2 s1_2 s3_
   let on_last = (on_last + on + abs(on_last - on))/2
 end
 echo "edges_missing = $&edges_missing"
+
+* SINGLE EDGES
+* A select that settles after its tap shows as a second rise past 10 % of VCORE. n2 and s1 close in both charge quarters.
+let vlow = 0.1*v(vcore)[0]
+let extra_rises = 0
+foreach name p2g_1 p2v_1 s3_1 s4_1 s5_1 s6_1 p2g_2 p2v_2 s3_2 s4_2 s5_2 s6_2
+  let first = -1
+  let last = -1
+  meas tran first when v({$name})=$&vlow rise=1 from=$&t0 to=$&t1 > /dev/null
+  meas tran last when v({$name})=$&vlow rise=last from=$&t0 to=$&t1 > /dev/null
+  let extra_rises = extra_rises + (last gt first)
+end
+foreach name n2_1 s1_1 n2_2 s1_2
+  foreach half 0 1
+    let start = t0 + $half*2*period
+    let stop = start + 2*period
+    let first = -1
+    let last = -1
+    meas tran first when v({$name})=$&vlow rise=1 from=$&start to=$&stop > /dev/null
+    meas tran last when v({$name})=$&vlow rise=last from=$&start to=$&stop > /dev/null
+    let extra_rises = extra_rises + (last gt first)
+  end
+end
+echo "extra_rises = $&extra_rises"
 
 * BREAK BEFORE MAKE
 let gap_into_charge = charge_on_first - transfer_off_last
