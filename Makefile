@@ -33,10 +33,14 @@ tables:
 	$(PYTHON) scripts/make_tables.py
 
 # STRESS PROBES
-stress-save: benches/stress_save.inc
+stress-save: benches/stress_save.inc benches/blocks/park_save.inc
 
 benches/stress_save.inc: benches/converter.inc $(CELLS) leirapump/stress.py
 	$(PYTHON) -m leirapump.stress --save benches/converter.inc $(CELLS) > $@.tmp
+	mv $@.tmp $@
+
+benches/blocks/park_save.inc: benches/blocks/park_sequence.sp cells/dsdo_stage.spice cells/gate_drivers.spice leirapump/stress.py
+	$(PYTHON) -m leirapump.stress --save benches/blocks/park_sequence.sp cells/dsdo_stage.spice cells/gate_drivers.spice --blocks gate_drivers,dsdo_stage > $@.tmp
 	mv $@.tmp $@
 
 # STORED OPERATING POINTS

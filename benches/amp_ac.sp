@@ -15,7 +15,7 @@ rvref vref_src vref 100
 * AMPLIFIER AND VB DRIVER
 * trim at its mid code (16), normal mode
 xamp amp_in out cmp vcore 0 0 0 0 0 0 0 vci vcore vref 0 error_amp
-xcc out vb skip_req vcore vci vcore vref 0 charge_control
+xcc out vb ret skip_req vcore vci vcore vref 0 charge_control
 * the two flying capacitors in turn load VB through the charge switches
 cvb vb 0 10p
 
@@ -28,6 +28,8 @@ evbuf vcl_drive 0 vcl_late 0 1
 rstage vcl_drive vcl 4.2k
 cout vcl 0 300p
 xdiv vref ret vcl 0 vcl_divider
+* full VCL load, 50 uA at -2.40 V, so that the demand sits above the VX floor as it does in use
+rload vcl 0 48k
 
 * LOOP BREAK
 vinject amp_in ret dc 0 ac 1

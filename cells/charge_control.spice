@@ -22,7 +22,7 @@ xbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 
 * would leave the pass device no drain voltage at VCI 2.8 V.
 xfloor_pass floor_half bias_drive floor_set vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; twin of bias_pass
 xres_floor_set floor_set vss vss sky130_fd_pr__res_high_po w=0.35 l=600 ; twin of res_bias
-xres_floor_half vci floor_half vss sky130_fd_pr__res_high_po w=0.35 l=617.3 ; VX_min/2 = 1.23 V
+xres_floor_half vci floor_half vss sky130_fd_pr__res_high_po w=0.35 l=630 ; VX_min/2 = 1.26 V, the floor packet must beat the bottom-plate parasitic
 xfloor_half_track floor_half vci sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, follows VCI steps like replica_mid
 
 * FLOOR REPLICA
@@ -54,12 +54,39 @@ xservo_load_ref floor_drive servo_mirror vci vci sky130_fd_pr__pfet_g5v0d10v5 w=
 xservo_comp floor_drive vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, servo crossover estimated near 100 kHz
 
 * CONTROL CURRENT
-* I_ctl is the floor current plus (out - Vgs - 0.6 V)/600k. The 0.6 V comes from VREF through
-* res_shift, so the demand path holds no VCI-referenced device and the floor sits at a demand
-* of about 1.25 to 1.6 V, inside the amplifier's linear output range.
-xcontrol_in target_low out control_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, its drain follows VCI
-xres_degen control_source vss vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 1.2 Mohm
-xres_shift vref control_source vss sky130_fd_pr__res_high_po w=0.35 l=1200 ; 0.6 V with res_degen, 600 kohm Thevenin
+* park_ref is a replica of the error amplifier's gain device at its park density, so the demand
+* starts where out rests before the VCL release at every corner. At out = park_ref the pair
+* splits the tail 1:7 by size alone and the offset stack takes back most of the reference side,
+* which leaves VX 20 to 30 mV above the floor. Above that the degeneration sets dVX/dout near
+* 1.3 as a ratio to res_target. Below the edge demand_drain rests at ground and needs about a
+* microsecond to come back once out rises.
+xpark_feed park_feed bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
+xres_park_feed park_feed park_ref vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; keeps the feed's drain near 1.7 V, because lower its gate-induced drain leakage adds up to 0.2 uA at ff_hot that rises with VCI
+xpark_replica park_ref park_ref park_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; density of the amplifier's gain device
+xres_park_replica park_source vss vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 mV at 1 uA, as res_gain
+xdemand_tail demand_common bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, caps the demand near VX_min + 0.75 V
+xres_demand_in demand_common demand_in_source vss sky130_fd_pr__res_high_po w=0.35 l=31.4 ; one seventh of res_demand_ref, keeps the split exact at park
+xdemand_in1 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit of demand_ref, the seven put 28 um2 of gate on out
+xdemand_in2 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 2
+xdemand_in3 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 3
+xdemand_in4 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 4
+xdemand_in5 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 5
+xdemand_in6 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 6
+xdemand_in7 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 7
+xres_demand_ref demand_common demand_ref_source vss sky130_fd_pr__res_high_po w=0.35 l=220 ; dVX/dout near 1.3 at VX 2.55 V
+xdemand_ref demand_drain park_ref demand_ref_source demand_ref_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 0.2 uA
+xdemand_offset1 demand_drain bias_n demand_offset1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nine bias_n units in series, about 0.09 uA
+xdemand_offset2 demand_offset1 bias_n demand_offset2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2
+xdemand_offset3 demand_offset2 bias_n demand_offset3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 3
+xdemand_offset4 demand_offset3 bias_n demand_offset4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 4
+xdemand_offset5 demand_offset4 bias_n demand_offset5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 5
+xdemand_offset6 demand_offset5 bias_n demand_offset6 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 6
+xdemand_offset7 demand_offset6 bias_n demand_offset7 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 7
+xdemand_offset8 demand_offset7 bias_n demand_offset8 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 8
+xdemand_offset9 demand_offset8 bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 9
+xdemand_mirror demand_drain demand_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes what exceeds the offset
+xdemand_out target_low demand_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1, long against the drain swing with VCI
+
 xfloor_sink1 target_low floor_drive floor_sink_source1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; floor unit, twin of replica_sink
 xres_floor_sink1 floor_sink_source1 vss vss sky130_fd_pr__res_high_po w=0.35 l=400 ; twin of res_replica_sink
 xfloor_sink2 target_low floor_drive floor_sink_source2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second unit

@@ -29,8 +29,8 @@ module cal_logic (
   localparam logic [6:0] TRIAL_CYCLES = 7'd16;
   localparam logic [6:0] RESET_CYCLES = 7'd4;
   localparam logic [6:0] STROBE_CYCLE = 7'd12;  // one cycle ahead of the synchroniser's sample
-  localparam logic [6:0] VCL_DELAY = 7'd64;
-  localparam logic [6:0] SKIP_DELAY = 7'd80;
+  localparam logic [6:0] VCL_DELAY = 7'd24;
+  localparam logic [6:0] SKIP_DELAY = 7'd8;
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   state_t     state, state_next;

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "cal_logic.sv"
+SETTLE, TRIAL, RESET, STROBE, VCL_DELAY, SKIP_DELAY = 80, 16, 4, 12, 24, 8  # clock cycles
 
 # The stand-in amplifier reads high for trial codes above the threshold, one
 # cycle after the strobe, as the latch and the synchroniser would see it.
@@ -83,25 +84,25 @@ def test_sequence_timing(tmp_path):
     pump = first(rows, "pump")
     vcl = first(rows, "vcl")
     ready = first(rows, "ready")
-    assert pump - cal_on == 16 + 5 * 16
+    assert pump - cal_on == SETTLE + 5 * TRIAL
     assert first(rows, "cal", 0, cal_on) == vcl
     held = [row["arst"] for row in rows if pump <= row["cycle"] < vcl]
-    assert held == [1] * 64
-    assert vcl - pump == 64
-    assert ready - vcl == 80
+    assert held == [1] * VCL_DELAY
+    assert vcl - pump == VCL_DELAY
+    assert ready - vcl == SKIP_DELAY
     assert first(rows, "skip") == ready
 
 
 def test_reset_pulses_per_trial(tmp_path):
     rows = run(tmp_path, 21)
     cal_on = first(rows, "cal")
-    arst = [row["arst"] for row in rows if cal_on <= row["cycle"] < cal_on + 96]
-    assert arst[:16] == [1] * 16
+    arst = [row["arst"] for row in rows if cal_on <= row["cycle"] < cal_on + SETTLE + 5 * TRIAL]
+    assert arst[:SETTLE] == [1] * SETTLE
     for trial in range(5):
-        window = arst[16 + 16 * trial:32 + 16 * trial]
-        assert window == [1] * 4 + [0] * 12
+        window = arst[SETTLE + TRIAL * trial:SETTLE + TRIAL * (trial + 1)]
+        assert window == [1] * RESET + [0] * (TRIAL - RESET)
     strobes = [row["cycle"] - cal_on for row in rows if row["strobe"]]
-    assert strobes == [16 + 16 * trial + 12 for trial in range(5)]
+    assert strobes == [SETTLE + TRIAL * trial + STROBE for trial in range(5)]
 
 
 def test_enable_low_returns_to_reset(tmp_path):

@@ -1,4 +1,4 @@
-stage_detect: VCORE-present and DDVDH undervoltage detectors of the gate drivers
+stage_detect: VCORE-present, DDVDH undervoltage and parking detectors of the gate drivers
 .options num_threads=1
 .csparam vci_half={vdd/2}
 
@@ -10,9 +10,12 @@ rcore vcore_in vcore 1
 * A fixed 0.45 V stands in for the VB driver, which is a separate block.
 vvb vb_in 0 0.45
 rvb vb_in vb 50
-* DDVDH is forced through 10 ohm so that the precharge device cannot hold it up.
-vddvdh_source ddvdh_in 0 pwl(0 0 2n {vdd-0.6} 14u {vdd-0.6} 34u 0 54u {vdd})
+* DDVDH is forced through 10 ohm so that the precharge device cannot hold it up. After the
+* undervoltage sweep it crosses the parking level up and down, and then VCL does the same.
+vddvdh_source ddvdh_in 0 pwl(0 0 2n {vdd-0.6} 14u {vdd-0.6} 34u 0 54u {vdd} 84u {2*vdd} 114u {vdd})
 rddvdh ddvdh_in ddvdh 10
+vvcl_source vcl_in2 0 pwl(0 0 114u 0 144u -2.5 174u 0)
+rvcl_source vcl_in2 vcl 10
 
 * INPUTS
 vpump pump_in 0 pwl(0 0 2u 0 12u {vcore})
@@ -37,7 +40,7 @@ rs5_2 s5_2 0 100
 rs6_2 s6_2 0 100
 
 * DEVICES UNDER TEST
-xdrivers s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2 pump_en vcl_en g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 vci vcore ddvdh 0 gate_drivers
+xdrivers s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2 pump_en vcl_en g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 vci vcore ddvdh vcl vb 0 gate_drivers
 xstage g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 c1p c1n c2p c2n ddvdh vcl vb vci vcore 0 dsdo_stage
 xfly1a c1p c1n sky130_fd_pr__cap_mim_m3_1 w=112 l=112
 xfly1b c1p c1n sky130_fd_pr__cap_mim_m3_1 w=112 l=112
@@ -53,10 +56,12 @@ xhold_vcl_c vcl 0 sky130_fd_pr__cap_mim_m3_1 w=194 l=194
 xhold_vcl_d vcl 0 sky130_fd_pr__cap_mim_m3_1 w=194 l=194
 
 .control
-save ddvdh vcore vci g_s4_1 g_s4_2 xdrivers.run xdrivers.ddvdh_ok
-tran 10n 56u uic
+save ddvdh vcl vcore vci g_s4_1 g_s4_2 xdrivers.run xdrivers.ddvdh_ok xdrivers.ddvdh_high xdrivers.vcl_low
+save @m.xdrivers.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdrivers.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
+tran 10n 176u uic
 let finish = time[length(time) - 1]
-if finish < 55.9u
+if finish < 175.9u
   echo "stage_detect: the transient stopped at $&finish s"
   quit
 end
@@ -78,6 +83,53 @@ meas tran uv_rise find v(ddvdh) when v(xdrivers.ddvdh_ok)=$&vci_half rise=last
 if uv_rise > 0
   echo "uv_rise_v = $&uv_rise"
 end
+
+* PARKING LEVELS
+* Each is given against its own reference: DDVDH less VCI, and VCL.
+let ddvdh_above = v(ddvdh) - v(vci)
+let park_ddvdh_rise = -1
+meas tran park_ddvdh_rise find ddvdh_above when v(xdrivers.ddvdh_high)=$&vci_half rise=last
+if park_ddvdh_rise > -1
+  echo "park_ddvdh_rise_v = $&park_ddvdh_rise"
+end
+let park_ddvdh_fall = -1
+meas tran park_ddvdh_fall find ddvdh_above when v(xdrivers.ddvdh_high)=$&vci_half fall=last
+if park_ddvdh_fall > -1
+  echo "park_ddvdh_fall_v = $&park_ddvdh_fall"
+end
+let park_vcl_fall = 1
+meas tran park_vcl_fall find v(vcl) when v(xdrivers.vcl_low)=$&vci_half rise=last
+if park_vcl_fall < 1
+  echo "park_vcl_fall_v = $&park_vcl_fall"
+end
+let park_vcl_rise = 1
+meas tran park_vcl_rise find v(vcl) when v(xdrivers.vcl_low)=$&vci_half fall=last
+if park_vcl_rise < 1
+  echo "park_vcl_rise_v = $&park_vcl_rise"
+end
+
+* PARKING CURRENTS
+* VCI feeds the shared bias and, while VCL is low, the VCL pull-up and read stage. DDVDH feeds
+* its own sense branch while it is up. Each is read with both rails up and both down.
+let bias = @m.xdrivers.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id]
+let vcl_branch = @m.xdrivers.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdrivers.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ddvdh_branch = @m.xdrivers.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
+meas tran bias_up find bias at=84u
+meas tran vcl_up find vcl_branch at=144u
+meas tran ddvdh_up find ddvdh_branch at=84u
+meas tran bias_down find bias at=176u
+meas tran vcl_down find vcl_branch at=176u
+meas tran ddvdh_down find ddvdh_branch at=176u
+let park_bias_ua = 1e6*bias_up
+let park_vcl_up_ua = 1e6*(vcl_up + 0.5*bias_up)
+let park_ddvdh_up_ua = 1e6*0.5*bias_up
+let park_ddvdh_sense_ua = 1e6*ddvdh_up
+let park_down_ua = 1e6*(bias_down + vcl_down + ddvdh_down)
+echo "park_bias_ua = $&park_bias_ua"
+echo "park_vcl_cmp_vci_ua = $&park_vcl_up_ua"
+echo "park_ddvdh_cmp_vci_ua = $&park_ddvdh_up_ua"
+echo "park_ddvdh_sense_ua = $&park_ddvdh_sense_ua"
+echo "park_rails_down_ua = $&park_down_ua"
 
 * S4 GATE AGAINST A FALLING DDVDH
 let stress_s4 = vecmax(abs(v(g_s4_1) - v(ddvdh)))

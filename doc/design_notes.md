@@ -1,8 +1,8 @@
 # Design notes
 
 Design failures met while building leira-pump, each with its cause and its fix. Every figure
-here is from the schematic (transistors with estimated wire loads) and names the bench that
-made it; nothing is drawn yet.
+names the bench that made it and whether it comes from the schematic (transistors with
+estimated wire loads) or from the extracted power stage.
 
 ## VCL regulated at -2.81 V in the first whole-converter run
 
@@ -94,8 +94,9 @@ made it; nothing is drawn yet.
 - Cause: ngspice cuts trtol from 7 to 1 whenever XSPICE devices are present, here the bridges
   and the d_cosim instance of the logic.
 - Fix: `xtrtol=7` in the configuration's ngspice options restores the usual trtol, which halved
-  a 20 us window of the `typ` deck (286 s to 155 s), and the maximum step is 20 ns. A `typ` run now
-  takes 13 minutes. The clock generator (432 transistors) is the next place to save time.
+  a 20 us window of the `typ` deck (286 s to 155 s), and the maximum step is 20 ns. A `typ` run
+  then took 13 minutes. The clock generator has since been rebuilt with 188 transistors instead
+  of 432, and the load and line-step benches start from stored operating points (below).
 
 ## VCL limit cycle once skipping starts (open)
 
@@ -116,3 +117,94 @@ made it; nothing is drawn yet.
 - Fix: the script counts drain, gate, source, body and deep n-well of every transistor. Read
   again from the same run's raw files: 4.81, 4.44, 4.45 and 5.21 V at tt, ss_cold, ss_hot and
   ff_hot, the largest on P2v's gate against its VCORE n-well.
+
+## S3 above its budget once extracted
+
+- Seen: `stage_ron` bench on the extracted stage at ss_hot: the S3 stack (two 64 um PMOS)
+  measured 362.4 ohm against the 350 ohm that the DDVDH path is sized for.
+- Cause: the schematic estimate of 166 ohm a device left no room for the drawn source and drain
+  wiring.
+- Fix: both S3 devices widened to 80 um. The same bench then gave 281.0 ohm for S3, and S4
+  (305.7 ohm) became the worst switch of the path at ss_hot.
+
+## Well diodes in the way of LVS
+
+- Seen: LVS of the drawn stage matched every transistor and port but failed on the 13 well
+  diodes of the schematic.
+- Cause: Magic's extraction has no device for a well junction, so a schematic that holds them
+  can never match.
+- Fix: the diodes moved to a schematic cell of their own, dsdo_wells, instantiated beside the
+  stage at the top level and sized from the drawn wells. LVS then matched.
+
+## Stored operating points refused by KLU
+
+- Seen: the first `load` run from a stored operating point stopped with "The needed element
+  doesn't exist in the matrix, but KLU mode cannot create a new element" and no transient.
+- Cause: the stored file set initial conditions on the bench's own source nodes (vci_src and
+  its twins), which only a voltage source drives, so they have no diagonal entry for KLU.
+- Fix: `make ops` stores only the converter's own nodes; each bench source starts at its stored
+  value anyway.
+
+## VCL held short of its target after the release
+
+- Seen: `typ` bench at tt (schematic, extracted stage, full load): VCL sat at -2.28 V for about
+  14 us after the VCL release and was still at -2.29 V 26 us after it (worst cycle -2.279 V).
+- Cause: the amplifier parks its output at the diode point of its second stage (0.841 V at tt)
+  until the release, but the VB driver's demand only lifted VX off its floor from 1.564 V. The
+  degenerated first stage moves the output by 10 to 15 mV/us for a tap error of 30 to 40 mV,
+  so crossing 0.72 V of dead demand took most of the start-up.
+- Fix: the demand of charge_control now starts from a replica of the amplifier's gain device,
+  so the floor edge lies 15 to 19 mV below the park level at every corner (`vb_park` bench),
+  and dVX/dout near 2.55 V is 1.0 to 1.3.
+
+## No-load current of 309 uA
+
+- Seen: `noload` bench at tt: 308.9 uA. Per-block ammeters in a development copy put 198 uA in
+  charge_control, and the skip request was high only 9 % of the time, with VCL resting at the
+  skip threshold (-2.413 V).
+- Cause: the bottom plate of each flying capacitor carries a few pF of its own (MIM bottom
+  plate, route, the junctions of S2, S3 and S6). A VCL packet then delivers
+  C (VX + VCL) + C_bp (VCL - VB), which is about zero with VX at the 2.46 V floor and VCL at
+  -2.41 V. Every cycle fired a packet that moved no charge and cost 2 C (VCI - VX) f, about
+  200 uA.
+- Fix: VX_min raised to 2.51 to 2.53 V (`vbdrv_step`), so that a floor packet pushes VCL past
+  the skip threshold and skipping takes over at light load.
+
+## Skip comparator tripping at -7.5 mV
+
+- Seen: `skip_threshold` block bench: the skip comparator on the tap tripped near -7.5 mV
+  against the -4 mV set by its source resistor.
+- Cause: the input pair had only 0.1 V of drain voltage, because its cascodes needed as much
+  gate drive as the pair, and the tap-side device's lower source cost it drain voltage too.
+- Fix: cascodes in their own well at their source, pair at w=4 l=8 in a VCI well. The trip is
+  now -4.25 to -4.65 mV over the corners.
+
+## VX floor off by 24 mV at ff_hot
+
+- Seen: `vbdrv_step` at ff_hot: the floor servo's replica sat 12 mV off (24 mV of VX).
+- Cause: the servo's l=2 PMOS mirror loads saw about 1 V of drain difference.
+- Fix: l=8 loads, which bring the replica within about 2 mV. A later version read 7 mV high at
+  ff_hot from gate-induced drain leakage of the replica's feed, mended by a 1 Mohm resistor that
+  holds that drain near 1.7 V.
+
+## Calibration decision read from the wrong place
+
+- Seen: first cut, `offset` bench: -14.1 mV at ss_cold and 9 of 30 mismatch samples outside
+  2 mV at tt, all from trials decided wrongly after a trial that left the output at a rail.
+- Fix: in calibration the second stage's gain device is closed as a diode on the output, so the
+  output rests at the lowest demand, and the first stage's output is shorted to that diode
+  point at the start of every trial. A preamplifier and a StrongARM latch read the first stage
+  against the diode point. `amp_cal` now decides +0.75 and -0.75 mV right from the reset point
+  and from both rails at every corner.
+- On the way: the latch's kick flipped decisions through the 400 kohm preamplifier loads (mended
+  with 200 fF on each output), a NOR hold latch loaded the latch unequally (mended with equal
+  inverters and a NAND latch), and with `xtrtol=7` a sub-nanosecond latch was resolved wrongly
+  by the solver with 25 mV at its inputs (mended with a weaker tail and 32 fF on each node).
+
+## Trim search still ending at codes 7 and 24
+
+- Seen: `offset` bench with the new decision: -14.39 mV at ss_cold (code 24) and 10 of 30
+  samples outside 2 mV at tt, all ending at code 7 or 24.
+- Cause: the trim reference charged 0.3 pF of unit gates from 23 nA and was still rising 7 us
+  after enable at ss_cold, so the second trial saw almost no bit-3 current and repeated the
+  first decision. The DAC's binary-width devices also made the 15 to 16 step 2.0 to 3.3 mV.
