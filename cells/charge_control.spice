@@ -160,26 +160,49 @@ xfollower vci follower_gate vb vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1 
 * failed operating points.
 
 * SKIP COMPARATOR
-* The resistor in the tap-side source puts the trip near -4 mV (3.2 mV across it at 0.5 uA,
-* about 1 mV more from the pair), a ratio of res_high_po, so it holds over temperature. The
-* cascodes keep the output swing off the tap, which a 0.2 pF route would otherwise pass on
-* to the amplifier input.
-xskip_tail skip_tail bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
-xres_skip_offset skip_tail skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=5.5 ; 6.4 kohm
-xskip_in_tap skip_tap_drain tap skip_tap_source vci sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2 for under 1 mV of offset, well at VCI raises Vsg
-xskip_in_ref skip_ref_drain vss skip_tail vci sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches skip_in_tap
-xskip_cascode_tap skip_out vss skip_tap_drain skip_tap_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate at GND, own well for a low Vsg
-xskip_cascode_ref skip_mirror vss skip_ref_drain skip_ref_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches skip_cascode_tap
-xskip_load_ref skip_mirror skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, low Vgs for the cascode's drain
-xskip_load_tap skip_out skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches skip_load_ref
-xskip_gain skip_low skip_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on skip_out, which the pair charges with tens of nA near the trip
-xskip_gain_load skip_low bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, the load's current
-xskip_inv1_p skip_high skip_low vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
-xskip_inv1_n skip_high skip_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
-xskip_inv2_p skip_high_b skip_high vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for a mid trip
-xskip_inv2_n skip_high_b skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xskip_out_p skip_req skip_high_b vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 ns into 20 fF at VCORE 1.6 V
-xskip_out_n skip_req skip_high_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
+* The resistor in the tap-side source puts the trip near -4 mV, a ratio of res_high_po, so it
+* holds over temperature. The cascodes keep every internal swing off the tap, which a 0.2 pF
+* route would otherwise pass on to the amplifier input. Every node ahead of skip_out sits on a
+* diode load and moves by well under a volt, so a deep overdrive leaves nothing slow behind.
+xskip_tail skip_tail bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA, the input gm sets the small-overdrive delay
+xres_skip_offset skip_tail skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=4.4 ; about 4.9 kohm, 3.7 mV at 0.75 uA
+xskip_in_tap skip_tap_drain tap skip_tap_source vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2 for about 1 mV of offset, wide for gm
+xskip_in_ref skip_ref_drain vss skip_tail vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches skip_in_tap
+xskip_cascode_tap skip_tap_node vss skip_tap_drain skip_tap_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate at GND, own well for a low Vsg
+xskip_cascode_ref skip_ref_node vss skip_ref_drain skip_ref_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches skip_cascode_tap
+
+* FIRST STAGE LOADS
+* Each diode load is shunted by a cross-coupled device smaller than itself. The negative
+* conductance raises the gain but stays below the diode's, so no stage can latch and the
+* comparator has no hysteresis of its own.
+xskip_load_tap skip_tap_node skip_tap_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 um2 against load offset, low Vgs for the cascode's drain
+xskip_load_ref skip_ref_node skip_ref_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches skip_load_tap
+xskip_cross_tap skip_tap_node skip_ref_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 5/8 of the diode, more slows the recovery from 30 mV
+xskip_cross_ref skip_ref_node skip_tap_node vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 5/8 of the diode
+
+* SECOND STAGE
+xskip_tail2 skip_tail2 bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+xskip_mid_tap skip_mid_tap skip_tap_node skip_tail2 skip_tail2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small gate on the first stage, its offset is divided by that stage's gain
+xskip_mid_ref skip_mid_ref skip_ref_node skip_tail2 skip_tail2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches skip_mid_tap
+xskip_mid_load_tap skip_mid_tap skip_mid_tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; diode, small node
+xskip_mid_load_ref skip_mid_ref skip_mid_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches skip_mid_load_tap
+xskip_mid_cross_tap skip_mid_tap skip_mid_ref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=2 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; 3/4 of the diode
+xskip_mid_cross_ref skip_mid_ref skip_mid_tap vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=2 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; 3/4 of the diode
+
+* OUTPUT STAGE
+* skip_out falls when the tap goes below the trip. It swings from GND to the tail, short of
+* VCI, so a common-source stage restores a full level before the VCORE inverter.
+xskip_tail3 skip_tail3 bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, the slew current of skip_out
+xskip_out_tap skip_mirror skip_mid_tap skip_tail3 skip_tail3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small drain on skip_out
+xskip_out_ref skip_out skip_mid_ref skip_tail3 skip_tail3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches skip_out_tap
+xskip_mirror skip_mirror skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror diode
+xskip_mirror_out skip_out skip_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches skip_mirror
+xskip_gain skip_low skip_out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; smallest gate on skip_out, trips near the mirror's Vgs
+xskip_gain_load skip_low bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA, only while skip_req is low
+xskip_inv_p skip_high skip_low vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
+xskip_inv_n skip_high skip_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, limits the crossing current
+xskip_out_p skip_req skip_high vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 ns into 20 fF at VCORE 1.6 V
+xskip_out_n skip_req skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
 
 * HOLD
 * hold defaults high through a weak pull-up, so the follower stays off until vcl_en is

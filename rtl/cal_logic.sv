@@ -31,6 +31,7 @@ module cal_logic (
   localparam logic [6:0] STROBE_CYCLE = 7'd12;  // one cycle ahead of the synchroniser's sample
   localparam logic [6:0] VCL_DELAY = 7'd24;
   localparam logic [6:0] SKIP_DELAY = 7'd8;
+  localparam logic [6:0] AMP_HOLD = 7'd24;  // VCL comes in from the floor before the loop takes over
   localparam logic [4:0] MID_CODE = 5'b10000;
 
   state_t     state, state_next;
@@ -97,7 +98,7 @@ module cal_logic (
       end
 
       VCL: begin
-        if (count == SKIP_DELAY - 7'd1) begin
+        if (count == AMP_HOLD - 7'd1) begin
           state_next = DONE;
           count_next = 7'd0;
         end
@@ -136,15 +137,17 @@ module cal_logic (
       count     <= count_next;
       bit_index <= bit_index_next;
       trim      <= trim_next;
-      // The amplifier stays parked at its reset point while DDVDH starts and is let go with the
-      // VCL phase, so that VCL starts from the lowest demand and never overshoots.
-      cal       <= state_next == SETTLE || state_next == TRIAL || state_next == PUMP;
-      arst      <= state_next == SETTLE || state_next == PUMP ||
+      // The amplifier stays parked at its lowest demand while DDVDH starts and for AMP_HOLD
+      // cycles after the VCL release. Let go with the release, it would integrate the tap of a
+      // VCL still near 0 V and wind the demand up before VCL had come in.
+      cal       <= state_next == SETTLE || state_next == TRIAL || state_next == PUMP ||
+                   state_next == VCL;
+      arst      <= state_next == SETTLE || state_next == PUMP || state_next == VCL ||
                    (state_next == TRIAL && count_next < RESET_CYCLES);
       strobe    <= state_next == TRIAL && count_next == STROBE_CYCLE;
       pump_en   <= state_next == PUMP || state_next == VCL || state_next == DONE;
       vcl_en    <= state_next == VCL || state_next == DONE;
-      skip_en   <= state_next == DONE;
+      skip_en   <= (state_next == VCL && count_next >= SKIP_DELAY) || state_next == DONE;
       ready     <= state_next == DONE;
     end
   end

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 RTL = Path(__file__).resolve().parent.parent / "rtl" / "cal_logic.sv"
-SETTLE, TRIAL, RESET, STROBE, VCL_DELAY, SKIP_DELAY = 80, 16, 4, 12, 24, 8  # clock cycles
+SETTLE, TRIAL, RESET, STROBE, VCL_DELAY, SKIP_DELAY, AMP_HOLD = 16, 16, 4, 12, 24, 8, 24  # clock cycles
 
 # The stand-in amplifier reads high for trial codes above the threshold, one
 # cycle after the strobe, as the latch and the synchroniser would see it.
@@ -85,12 +85,12 @@ def test_sequence_timing(tmp_path):
     vcl = first(rows, "vcl")
     ready = first(rows, "ready")
     assert pump - cal_on == SETTLE + 5 * TRIAL
-    assert first(rows, "cal", 0, cal_on) == vcl
-    held = [row["arst"] for row in rows if pump <= row["cycle"] < vcl]
-    assert held == [1] * VCL_DELAY
+    assert first(rows, "cal", 0, cal_on) == vcl + AMP_HOLD
+    held = [row["arst"] for row in rows if pump <= row["cycle"] < vcl + AMP_HOLD]
+    assert held == [1] * (VCL_DELAY + AMP_HOLD)
     assert vcl - pump == VCL_DELAY
-    assert ready - vcl == SKIP_DELAY
-    assert first(rows, "skip") == ready
+    assert ready - vcl == AMP_HOLD
+    assert first(rows, "skip") == vcl + SKIP_DELAY
 
 
 def test_reset_pulses_per_trial(tmp_path):

@@ -11,6 +11,10 @@ rcore vcore_in vcore 1
 vvb vb_in 0 1.0
 rvb vb_in vb 50
 
+* VCL SENSE
+* The drivers' parking sense reads a rail already at its regulated level.
+vvcl_sense vcl_sense 0 -2.4
+
 * ENABLES
 vpump pump_in 0 pwl(0 0 1u 0 1.001u {vcore})
 rpump pump_in pump_en 100
@@ -52,7 +56,7 @@ vs6_2 s6_2_in 0 pulse(0 {vcore} 135n 1n 1n 114n 500n)
 rs6_2 s6_2_in s6_2 100
 
 * DEVICES UNDER TEST
-xdrivers s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2 pump_en vcl_en g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 vci vcore ddvdh vb 0 gate_drivers
+xdrivers s1_1 p2g_1 p2v_1 n2_1 s3_1 s4_1 s5_1 s6_1 s1_2 p2g_2 p2v_2 n2_2 s3_2 s4_2 s5_2 s6_2 pump_en vcl_en g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 vci vcore ddvdh vcl_sense vb 0 gate_drivers
 xstage g_n1_1 g_p1_1 g_p2g_1 g_p2v_1 g_n2_1 g_s3_1 g_s4_1 g_s5_1 g_s6_1 g_n1_2 g_p1_2 g_p2g_2 g_p2v_2 g_n2_2 g_s3_2 g_s4_2 g_s5_2 g_s6_2 c1p c1n c2p c2n ddvdh vcl vb vci vcore 0 dsdo_stage
 
 * FLYING AND OUTPUT CAPACITORS

@@ -9,8 +9,11 @@ the kit's (cap_mim_m3_1, res_high_po).
 
 VCL is regulated in the charge quarter before each VCL transfer: the flying capacitor's bottom
 plate is held at VB = VCI - VX by a push-pull VB driver, so the capacitor leaves the quarter
-charged to VX, which the error amplifier sets from the divider tap. The amplifier's offset is
-trimmed at every start by a successive-approximation search in the calibration logic.
+charged to VX, which the error amplifier sets from the divider tap. VX never falls below a floor
+VX_min set on a replica of itself, and at light load a comparator on the tap skips VCL packets.
+The amplifier's offset is trimmed at every start by a successive-approximation search in the
+calibration logic, which decides each trial with a preamplifier and latch on the amplifier's
+first stage.
 
 ## Block diagram
 
@@ -26,14 +29,15 @@ trimmed at every start by a successive-approximation search in the calibration l
 
 | block | file | what it holds |
 |---|---|---|
-| clock_gen | cells/clock_gen.spice | divide-by-four, break-before-make gaps, in-quarter order, skip flops |
-| gate_drivers | cells/gate_drivers.spice | core-to-VCI shifters, inverter-chain drivers, U and D bootstrapped domains, parking, DDVDH undervoltage and VCORE-present detectors |
-| dsdo_stage | cells/dsdo_stage.spice | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS |
-| error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit trim current DAC, calibration switches and latch |
-| charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), VB clamp, skip comparator |
+| clock_gen | cells/clock_gen.spice | divide-by-four, break-before-make gaps, in-quarter order, skip flop (188 transistors) |
+| gate_drivers | cells/gate_drivers.spice | core-to-VCI shifters, inverter-chain drivers, U and D bootstrapped domains (P2 restored to VB), parking of S4 and S6 each on its own rail, DDVDH undervoltage and VCORE-present detectors |
+| dsdo_stage | cells/dsdo_stage.spice, layout/power_stage.py | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS; drawn and extracted |
+| dsdo_wells | cells/dsdo_wells.spice | the stage's well junctions, which extraction does not give |
+| error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit unit-cell trim DAC, calibration preamplifier and StrongARM latch |
+| charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), demand from a replica of the amplifier's park level, VX floor servo, VB clamp, skip comparator on the tap |
 | vcl_divider | cells/vcl_divider.spice | 1.2 Mohm and 2.4 Mohm of res_high_po |
 | cal_logic | rtl/cal_logic.sv, cells/cal_logic.spice | start-up calibration, run through ngspice's d_cosim with Icarus and real 1.8 V buffers |
-| leira_pump | cells/leira_pump.spice | top level with the 100 pF and 300 pF MIM capacitors and wire-load estimates |
+| leira_pump | cells/leira_pump.spice | top level with the 100 pF and 300 pF MIM capacitors (the DDVDH one returned to VCI) and wire-load estimates |
 
 ## Results
 
@@ -58,6 +62,12 @@ still missed are listed, with their figures, in `signoff/pending`.
 
     make typ     # the whole converter at tt: start-up, calibration, full load; prints both rails and their ripple
     make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
+
+`make layout drc lvs pex` draws the power stage (build/layout/dsdo_stage.gds) and checks it in
+Magic, the kit's KLayout deck and netgen; `make layout-png` renders doc/layout.png. `make ops`
+stores the converter's operating point at every corner, supply and VCL load in benches/op/
+(generated files, committed with leirapump/ops.py); the load and line-step benches start from
+them, so they must be remade after any change to a cell.
 
 `make tables` sweeps ngspice into the on-resistance, gm/ID and inverter-delay tables under
 tables/ (generated files, committed with scripts/make_tables.py), and
