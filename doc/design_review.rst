@@ -60,7 +60,10 @@ First review of the plan
      - A shorted DDVDH puts 2 VCI across S4's outer gate.
      - moderate
      - DDVDH undervoltage detector stops the pump and parks S4.
-     - Short-circuit bench not built yet (listed).
+     - ``park_sequence`` block bench (gate drivers and stage, schematic): a 10 ohm short
+       stops the pump and parks S4 in 16 to 23 ns at every corner; at ff_hot S4's outer gate
+       sees 5.78 V for about 7 ns. A 100 ohm short stops the pump only at ss_cold (DDVDH rests
+       at 1.3 to 1.6 V, above the trip). The whole-converter short run is listed.
    * - O1
      - Same case as B1: a PMOS follower cannot sink at VB near 0.2 V.
      - serious
@@ -71,20 +74,24 @@ First review of the plan
        of a start voltage that follows VCI.
      - moderate
      - Whole VCL charge path at most 350 ohm at ss_hot.
-     - ``linestep`` bench at every corner, full load: 32, 38, 29 and 64 mV at tt, ss_cold,
-       ss_hot and ff_hot; three corners missed (listed).
+     - ``stage_ron`` bench on the extracted stage (S2 118 ohm at ss_hot) and the ``vbdrv_step``
+       block bench (the plate within 4 to 16 mV of VB at the end of the quarter); the
+       ``linestep`` bench at every corner from stored operating points (figures in the
+       datasheet).
    * - O3
      - N2 closing before P2v lifts S2's inner node to VCI and forward-biases P2v into VCORE.
      - moderate
      - P2 closes before N2 and opens after it.
-     - Phase order in ``benches/blocks/clock_phases.sp``; the print of the inner node in the
-       load bench is not built yet (listed).
+     - Phase order in ``clock_phases`` at every corner (P2 to N2 1.4 ns and N2 off to P2 off
+       1.9 ns at ff_hot); the print of the inner node in the load bench is not built yet
+       (listed).
    * - O4
      - With a coupling ratio of 0.9, S4's outer gate stops 0.3 V short of DDVDH at ff_hot
        and the switch leaks.
      - moderate
      - k at least 0.95, or the off level clamped.
-     - Gate-source print in the no-load bench not built yet (listed).
+     - ``stage_drive`` block bench: S4 off at 0.23 to 0.28 V and S6 at -0.57 to -0.59 V of
+       gate-source voltage; the print in the converter's no-load bench is listed.
    * - B1
      - The VB sink planned as a PMOS follower has no gate drive at VB near 0.2 V.
      - serious
@@ -147,21 +154,92 @@ Second review of the plan
        which connects both flying capacitors between the rails and overstresses them on
        re-enable.
      - serious
-     - Not fixed yet: S4 and S6 must stay off on disable until the rails have discharged.
-     - Disable and re-enable stress bench not built yet (listed).
+     - S4 and S6 are held off on disable and each is parked only once its own rail is down,
+       as two comparators in gate_drivers tell.
+     - ``park_sequence`` block bench at every corner: on disable with the rails up both
+       switches stay off, each flying capacitor holds at most 3.29 V, S4 parks 3.1 to 3.6 us
+       and S6 17 to 24 us into the rails' decay; a re-enable with the rails up does not park.
+       The whole-converter run is listed.
    * - S4
      - A 200 kHz crossover ignores the pump's own output pole near 140 kHz and its 250 ns of
        delay; an AC bench with frozen switches cannot see them.
      - serious
-     - Crossover aimed at 50 kHz; the ``amp_ac`` bench represents the stage by its average
-       (pole and delay).
-     - ``amp_ac`` bench. The pump lag measured from a transistor transient at each corner
-       is not built yet (listed).
+     - Crossover near 25 kHz; the ``amp_ac`` bench represents the stage by its average
+       (pole and delay) at full load.
+     - ``amp_ac`` bench: 15.2 to 23.6 kHz, 78.9 to 83.3 deg at the four corners. The pump lag
+       measured from a transistor transient is not built yet (listed).
    * - S5
      - Nothing limits VB: with the load removed the amplifier drives VB up to about 2.2 V,
        P2v conducts with its gate at GND and forward-biases its n-well.
      - serious
-     - The VB driver clamps its follower gate so that VB stays below about 0.9 V, and holds
-       it at GND while VCL is disabled (calibration included).
-     - Block bench ``benches/blocks/vbdrv_step.sp``; a converter run with the load removed is
-       not built yet (listed).
+     - The off level of P2g and P2v is restored to VB, so both stay off with VB at 1.0 V, and
+       the VB clamp moved above the regulation range (1.00 to 1.04 V).
+     - ``vb_p2_off`` block bench at ff_hot: 0.013 V of off source-gate voltage with VB at
+       1.0 V; ``vbdrv_step``: VB 0.87 V at VCI 3.4 V and the lowest demand, clamp 1.00 to
+       1.04 V. A converter run with the load removed is listed.
+
+Third review: the revision after the first whole-converter run
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Released at full demand, an unloaded VCL at 3.0 V steps past -2.47 V and stops near
+       -2.60 V, with only the divider's 1 uA to bring it back.
+     - serious
+     - The demand is parked at the floor until VCL has come in (the VCL release plus 24 clock
+       cycles), and skipping is allowed 8 cycles after the release.
+     - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
+       unloaded_vcl); ``vb_park`` block bench: the parked demand sits 21 to 28 mV of VX above
+       the floor.
+   * - V2
+     - A latch across the first stage decides from the previous trial when a node was left at
+       a rail.
+     - serious
+     - The first stage's output is shorted to the second stage's diode point at the start of
+       every trial; a preamplifier and StrongARM latch read it against that point.
+     - ``amp_cal`` block bench: +0.75 and -0.75 mV decided right from the reset point and from
+       both rails at every corner and in 30 samples at ss_cold; ``offset`` rows at every
+       corner and over 30 samples.
+   * - V3
+     - A pull-down driven only by the slow loop sinks a fixed current, so VX follows
+       DDVDH - VCI.
+     - serious
+     - VB is held by local sink and source loops in every VCL charge quarter.
+     - ``vbdrv_step`` block bench: 13 to 16 pC sunk with the plate 3.5 to 6.7 mV from VB at
+       the end of the quarter; ``linestep`` row at every corner.
+   * - V4
+     - A joint parking rule holds S4's outer gate at 6.44 V over a shorted DDVDH for 570 us.
+     - serious
+     - Each switch parks on its own rail.
+     - ``park_sequence`` block bench (see S3 and R5).
+   * - V5
+     - A 2 us window reads the no-load current as 150 or 208 uA by where it falls.
+     - moderate
+     - The no-load bench averages its last 25 us.
+     - no_load_current row; the bottom-plate loss that this window exposed is in the design
+       notes.
+   * - V6
+     - The port tables lacked the tap, the phase inputs and the VCL sense.
+     - moderate
+     - charge_control takes the tap and gate_drivers takes VCL and VB; no phase input was
+       needed.
+     - the top netlist
+   * - V7
+     - A floor on the demand moves 0.16 V with the follower threshold over temperature.
+     - moderate
+     - The floor is a servo on a replica follower's own VX, from a VREF-set current.
+     - ``vbdrv_step`` block bench: VX_min 2.510 to 2.527 V over the four corners.
+   * - V8
+     - The start-up and typ runs cannot fit 5 CPU minutes.
+     - moderate
+     - Those two keep the whole search and run from zero; the load and line-step benches start
+       from stored operating points; the clock generator has 188 transistors instead of 432.
+     - CI wall time and each bench's CPU time printed by ``.ci/run``.
