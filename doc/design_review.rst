@@ -25,32 +25,31 @@ First review of the plan
        integrates a half-LSB residual too slowly, and from an output that starts at a rail
        the search ends at all ones or all zeros.
      - serious
-     - In calibration the Miller capacitor is out, the inputs are shorted, the output is
-       reset to the latch threshold before each trial and a clocked latch reads it; the bit
-       passes a two-flop synchroniser; 2 us a bit.
-     - ``offset`` bench at every corner and over 30 mismatch samples, with the real search
-       in the loop and the output driven to the low rail first: 0.10 mV at tt and -0.76 mV at
-       ff_hot, but -14.1 mV at ss_cold, 2.34 mV at ss_hot and 9 of 30 samples outside 2 mV
-       (listed). The start from the high rail (block bench only) and the comparison with a
-       slow trim sweep are not built yet (listed).
+     - In calibration the Miller capacitor is out and the inputs are shorted; the first
+       stage is reset before each trial and a preamplifier and latch read its residual (V2);
+       the bit passes a two-flop synchroniser; 2 us a bit.
+     - ``offset`` bench at every corner with the real search, the amplifier's real load and
+       no behavioural source: -0.12 to 0.40 mV, code 16 at every corner; 1.11 mV worst of 30
+       samples at tt. The start from the high rail is shown by ``amp_cal`` only, and the
+       comparison with a slow trim sweep is not built yet (both listed).
    * - R2
      - A source-only VB driver cannot sink the 14 to 19 pC that each VCL charge quarter
        must sink at slow corners, 2.8 V and full load; VCL ends near -2.29 V and VX follows
        VCI.
      - serious
      - Push-pull VB driver: NMOS follower plus an NMOS pull-down in the A domain, class AB.
-     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load: VCL -2.479 V (missed,
-       listed) and -2.387 V. The per-quarter print of VX and sunk charge is not built yet
-       (listed); the block bench ``vbdrv_step`` sinks 32.5 pC at ss_hot.
+     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load: VCL -2.351 V and
+       -2.358 V. The per-quarter print of VX and sunk charge in the load bench is listed; the
+       block bench ``vbdrv_step`` sinks 32.6 pC at ss_hot with the plate 0.3 V high.
    * - R3
      - The coupling capacitors of S4 and S6 are empty at their first off edge, so their
        gates swing 6.6 V and 5.9 V against the plates at ff_hot.
      - serious
      - S4 and S6 are parked on while the pump or VCL is disabled, so their coupling
        capacitors hold VCI before the first off edge.
-     - ``startup`` bench at every corner from all nodes at 0 V, ``stress_v`` over the whole
-       run including the first transfers: 4.81 V at tt, 4.44 V at ss_cold, 4.45 V at
-       ss_hot, 5.21 V at ff_hot.
+     - ``startup`` bench at every corner from all nodes at 0 V, ``stress_v`` over every
+       device of the IP for the whole run including the first transfers: 4.77 V at tt, 4.39 V
+       at ss_cold, 4.37 V at ss_hot, 5.15 V at ff_hot.
    * - R4
      - Either supply can feed the other through a well when one comes up first.
      - moderate
@@ -102,19 +101,20 @@ First review of the plan
        about 4.92 V at ss_hot.
      - moderate
      - DDVDH path sized for 350 ohm a switch at ss_hot at each device's real drive.
-     - ``load`` bench (``ddvdh_full_load``): 5.24 to 5.31 V over the four corners at 2.8 V;
-       ``size.py`` prints each size at every corner.
+     - ``load`` bench (``ddvdh_full_load``, extracted stage): 5.241 to 5.313 V over the four
+       corners at 2.8 V; ``stage_ron`` holds each DDVDH-path switch to 350 ohm at every corner
+       (305.7 ohm worst, S4 at ss_hot).
    * - B3
      - The doubler draws its DDVDH load twice from VCI; efficiency is about 45 %.
      - moderate
      - Budget corrected; the stretch row stays unmet.
-     - ``load`` bench efficiency figure at tt: 52 % (stretch row, missed).
+     - ``load`` bench efficiency figure at tt: 58.1 % (stretch row, missed).
    * - B4
      - An undervoltage detector at VCI - 1 V never releases at ss_cold with load.
      - serious
      - Trip near VCI/2 with hysteresis.
-     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0: both rails within 2 %
-       after 36.7 us, DDVDH 5.31 V.
+     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0: DDVDH 5.315 V at the end
+       (both rails within 2 % only after 44.4 us, from the slow VCL loop, listed).
    * - B5
      - Whole-converter transients at four corners and 30 samples exceed CI's 30 minutes.
      - moderate
@@ -144,11 +144,10 @@ Second review of the plan
      - Unloaded start-up at 3.3 V overshoots VCL towards -2.8 V; skipping then leaves only
        the divider's 1 uA to recover, about 105 us.
      - serious
-     - Skipping is held off for 80 clock cycles (10 us) after the VCL release, and the
-       amplifier stays parked at its lowest demand until the release, so VCL comes in from
-       above instead of overshooting.
-     - ``startup`` runs at full load only; the unloaded start-up run is not built yet
-       (listed).
+     - The amplifier stays parked at its lowest demand until VCL has come in, and skipping
+       is decided from the tap, so an unloaded VCL stops about 30 mV beyond -2.40 V (see V1).
+     - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
+       unloaded_vcl).
    * - S3
      - Disabling a running converter parks S4 and S6 on while DDVDH and VCL are still up,
        which connects both flying capacitors between the rails and overstresses them on

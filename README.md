@@ -41,22 +41,24 @@ first stage.
 
 ## Results
 
-All figures are from the schematic (transistors with estimated wire loads); nothing is drawn or
-extracted yet. Each figure names the bench that made it, run through `signoff` at the corner
-given. Rows not met are listed in `signoff/pending` with their best figure.
+The power stage is drawn and simulated extracted; every other block is schematic with estimated
+wire loads. Each figure names the bench that made it, from one CI run of `signoff run` on every
+configuration. Rows not met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DDVDH, whole converter | at least 4.80 V | 5.684 V | `typ` bench, tt |
-| VCL, whole converter | -2.40 V within 3 % | -2.406 V | `typ` bench, tt |
-| DDVDH / VCL ripple | at most 150 mV | 48.6 / 27.0 mV | `typ` bench, tt |
-| DDVDH at 2.8 V, full load | at least 4.80 V | 5.24 V worst | `load` bench, four corners |
-| trimmed offset | within 2 mV | 0.10 mV (missed at slow corners and in 9 of 30 samples) | `offset` bench, tt |
-| VCL loop phase margin | at least 45 deg | 76.7 deg | `amp_ac` bench, tt (averaged stage) |
-| VCI current, no load | at most 200 uA | 191 uA | `noload` bench, tt |
+| DDVDH at 2.8 V, full load | at least 4.80 V | 5.241 V worst | `load` bench, four corners, extracted stage |
+| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.40 V within 3 % | -2.351 to -2.434 V | `load` bench, four corners, extracted stage |
+| DDVDH / VCL ripple, full load | at most 150 mV | 68.4 / 137.7 mV worst | `load` bench, four corners, extracted stage |
+| trimmed offset | within 2 mV | 0.40 mV worst; 1.11 mV worst of 30 samples | `offset` bench, schematic |
+| VCL loop phase margin | at least 45 deg | 78.9 deg worst | `amp_ac` bench, averaged stage |
+| enable to both rails within 2 % | at most 40 us | 45.4 us worst (missed at three corners) | `startup` bench, extracted stage |
+| VCL excursion, 100 mV line step | at most 30 mV | 74.9 mV worst (missed at three corners) | `linestep` bench, extracted stage |
+| largest terminal voltage of any device | at most 5.5 V | 5.15 V | `startup` bench, ff_hot |
+| VCI current, no load | at most 200 uA | 123.4 uA | `noload` bench, tt |
+| worst DDVDH-path switch | at most 350 ohm | 305.7 ohm | `stage_ron` bench, ss_hot, extracted |
 
-doc/datasheet.md has every row at every corner from the same run, misses included; the rows
-still missed are listed, with their figures, in `signoff/pending`.
+doc/datasheet.md has every row at every corner from the same run, misses included.
 
 ## Use
 

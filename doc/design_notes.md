@@ -208,3 +208,41 @@ estimated wire loads) or from the extracted power stage.
 - Cause: the trim reference charged 0.3 pF of unit gates from 23 nA and was still rising 7 us
   after enable at ss_cold, so the second trial saw almost no bit-3 current and repeated the
   first decision. The DAC's binary-width devices also made the 15 to 16 step 2.0 to 3.3 mV.
+- Fix: the trim DAC is built from one w=1 l=4 unit repeated, and a follower loop with a start-up
+  kick drives the unit gates. The reference settles within 0.1 mV 3.6 us after the supply ramp
+  at ss_cold (`amp_trim_settle`), the 15 to 16 step is 1.45 to 1.61 mV at the four corners
+  (`amp_dac`), and the `offset` bench ends at code 16 within 0.40 mV at every corner and within
+  1.11 mV in all 30 samples at tt.
+
+## Amplifier wound up at the VCL release
+
+- Seen: development `typ` run at tt: at the VCL release the amplifier's output rose by 0.39 V
+  within 1 us, VX went to VCI, VCL overshot to -2.60 V and a limit cycle of about 3 us with the
+  skip comparator followed (VCL between -2.30 and -2.60 V).
+- Cause: released together with vcl_en, the amplifier saw the tap of a VCL still near 0 V
+  (+0.8 V) and integrated it before VCL had come in. A skip comparator that needed 1 to 1.5 us
+  to release after deep overdrive kept the cycle going.
+- Fix: the calibration logic keeps the amplifier parked for AMP_HOLD (24 cycles) after the
+  release, so VCL comes in from the floor first, and the skip comparator was rebuilt to decide
+  within 82 to 139 ns for overdrives from 1 to 60 mV (`skip_threshold`).
+
+## VCL loop too slow in large signal (open)
+
+- Seen: CI run, `startup` bench: both rails within 2 % only after 44.4 to 45.4 us at tt,
+  ss_cold and ss_hot; `load` runs at full load still drift by up to 59 mV over their 10 us window;
+  `linestep`: 63 to 75 mV at the same three corners.
+- Cause, as far as run down: the first stage is degenerated to a Gm of 1.8 uS for the trim
+  step's accuracy, so for tap errors of 10 to 20 mV it moves the demand by only a few mV/us
+  into the 5 pF Miller capacitor. The line step's 60 to 70 mV is far more than the 4 to 6 mV by
+  which the VB driver alone moves VX (`vbdrv_step`), and where the rest enters is not run down.
+- Attempts so far: the demand aligned with the park level (one), the amplifier held until VCL
+  has come in (two). A third, a slew boost or a less degenerated first stage in normal mode, is
+  the next step. The rows stand in `signoff/pending`.
+
+## Floating node in the new S6 driver
+
+- Seen: one development `startup` run at ss_cold gave a stress figure of 23.47 V, on the inner
+  node of the series pair that drives the complement clamp of the S6 driver (xs6_1.back_x).
+- Cause: that node floats while both devices of the pair are off, and their gate edges pump
+  it. The CI run of the same bench gave 4.39 V at ss_cold, so the figure depends on the time
+  steps. The node needs a keeper or a different gate, not built yet.
