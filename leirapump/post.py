@@ -129,10 +129,9 @@ def noload(columns, run_dir):
     time = vector(columns, "time")
     figures = settled_rails(columns)
     start = enable_time(columns)
-    finals = {"ddvdh": measure.mean(time, vector(columns, "ddvdh"), time[-1] - WINDOW, time[-1]),
-              "vcl": measure.mean(time, vector(columns, "vcl"), time[-1] - WINDOW, time[-1])}
-    figures["time_us"] = 1e6 * max(measure.settling_time(time, vector(columns, rail), final, SETTLE_BAND, start)
-                                   for rail, final in finals.items())
+    finals = rails(columns)
+    figures["time_us"] = 1e6 * max(measure.settling_time(time, vector(columns, rail), finals[f"{rail}_v"], SETTLE_BAND, start)
+                                   for rail in ("ddvdh", "vcl"))
     current = [-i for i in branch(columns, "vvci")]
     figures["ivci_ua"] = 1e6 * measure.mean(time, current, time[-1] - NO_LOAD_WINDOW, time[-1])
     return figures, None
