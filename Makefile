@@ -59,9 +59,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
