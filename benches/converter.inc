@@ -1,9 +1,16 @@
+* SEQUENCE
+* Defaults for the supply delays (t_vci, t_vcore) and the enable's low window (t_off to t_on).
+* A deck that moves one declares it again after including this file, because ngspice keeps the
+* last definition.
+.param t_vci=0 t_vcore=0 t_off=1 t_on=2
+
 * SUPPLIES
-* From zero (resume = 0) VCI ramps up in 1 us; from a stored operating point (resume = 1) every
-* source starts at its final value. VCI can step by v_step with a 1 us edge at t_step.
-vvci vci_src 0 pwl(0 {resume*vdd} 1u {vdd} {t_step} {vdd} {t_step+1u} {vdd+v_step})
+* From zero (resume = 0) VCI and VCORE ramp up in 1 us, each after its delay; from a stored
+* operating point (resume = 1) every source starts at its final value. VCI can step by v_step
+* with a 1 us edge at t_step.
+vvci vci_src 0 pwl(0 {resume*vdd} {t_vci+1n} {resume*vdd} {t_vci+1u} {vdd} {t_step} {vdd} {t_step+1u} {vdd+v_step})
 rvci vci_src vci 1
-vvcore vcore_src 0 pwl(0 {resume*vcore} 1u {vcore})
+vvcore vcore_src 0 pwl(0 {resume*vcore} {t_vcore+1n} {resume*vcore} {t_vcore+1u} {vcore})
 rvcore vcore_src vcore 1
 vvref vref_src 0 pwl(0 {resume*1.2} 1u 1.2)
 rvref vref_src vref 100
@@ -13,7 +20,7 @@ rvref vref_src vref 100
 * edge starts, so the clock below continues it without a gap.
 vclk clk_src 0 pulse(0 {vcore} 0 1n 1n 61.5n 125n)
 rclk clk_src clk 100
-ven en_src 0 pwl(0 {resume*vcore} {t_en} {resume*vcore} {t_en+2n} {vcore})
+ven en_src 0 pwl(0 {resume*vcore} {t_en} {resume*vcore} {t_en+2n} {vcore} {t_off} {vcore} {t_off+2n} 0 {t_on} 0 {t_on+2n} {vcore})
 ren en_src en 100
 
 * LOADS
