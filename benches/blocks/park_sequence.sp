@@ -121,6 +121,23 @@ if finish < 39.9u
   quit
 end
 write park_disable.raw
+let back_high = -100
+let back_low = 100
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  if high > back_high
+    let back_high = high
+    set back_high_driver = $driver
+  end
+  if low < back_low
+    let back_low = low
+    set back_low_driver = $driver
+  end
+end
+echo "disable_back_x_high_v = $&back_high"
+echo "disable_back_x_low_v = $&back_low"
+echo "disable: highest back_x in $back_high_driver, lowest in $back_low_driver"
 meas tran disable_ddvdh find v(ddvdh) at=7.9u
 meas tran disable_vcl find v(vcl) at=7.9u
 let ddvdh_v = disable_ddvdh
@@ -201,6 +218,23 @@ if finish < 8.99u
   quit
 end
 write park_short_10.raw
+let back_high = -100
+let back_low = 100
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  if high > back_high
+    let back_high = high
+    set back_high_driver = $driver
+  end
+  if low < back_low
+    let back_low = low
+    set back_low_driver = $driver
+  end
+end
+echo "short_10_back_x_high_v = $&back_high"
+echo "short_10_back_x_low_v = $&back_low"
+echo "short_10: highest back_x in $back_high_driver, lowest in $back_low_driver"
 meas tran short_ddvdh find v(ddvdh) at=9u
 let ddvdh_v = short_ddvdh
 echo "short_10_ohm_ddvdh_v = $&ddvdh_v"
@@ -233,6 +267,23 @@ if finish < 8.99u
   quit
 end
 write park_short_100.raw
+let back_high = -100
+let back_low = 100
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  if high > back_high
+    let back_high = high
+    set back_high_driver = $driver
+  end
+  if low < back_low
+    let back_low = low
+    set back_low_driver = $driver
+  end
+end
+echo "short_100_back_x_high_v = $&back_high"
+echo "short_100_back_x_low_v = $&back_low"
+echo "short_100: highest back_x in $back_high_driver, lowest in $back_low_driver"
 meas tran short_ddvdh find v(ddvdh) at=9u
 let ddvdh_v = short_ddvdh
 echo "short_100_ohm_ddvdh_v = $&ddvdh_v"
@@ -269,6 +320,23 @@ if finish < 9.99u
   quit
 end
 write park_reenable.raw
+let back_high = -100
+let back_low = 100
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  if high > back_high
+    let back_high = high
+    set back_high_driver = $driver
+  end
+  if low < back_low
+    let back_low = low
+    set back_low_driver = $driver
+  end
+end
+echo "reenable_back_x_high_v = $&back_high"
+echo "reenable_back_x_low_v = $&back_low"
+echo "reenable: highest back_x in $back_high_driver, lowest in $back_low_driver"
 let s4_above = v(g_s4_1) - v(vci)
 meas tran off_s4_1 min s4_above from=6.05u to=7.5u
 let s4_above = v(g_s4_2) - v(vci)
@@ -306,6 +374,23 @@ if finish < 4.49u
   quit
 end
 write park_start.raw
+let back_high = -100
+let back_low = 100
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  if high > back_high
+    let back_high = high
+    set back_high_driver = $driver
+  end
+  if low < back_low
+    let back_low = low
+    set back_low_driver = $driver
+  end
+end
+echo "start_back_x_high_v = $&back_high"
+echo "start_back_x_low_v = $&back_low"
+echo "start: highest back_x in $back_high_driver, lowest in $back_low_driver"
 let s4_above = v(g_s4_1) - v(vci)
 meas tran start_s4_1 max s4_above from=1.2u to=1.5u
 let s4_above = v(g_s4_2) - v(vci)

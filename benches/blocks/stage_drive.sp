@@ -86,6 +86,7 @@ ivcl 0 vcl pwl(0 0 1u 0 1.1u 50u)
 
 .control
 save ddvdh vcl vci g_s4_1 g_s4_2 xstage.s4_1 xstage.s4_2 g_n1_1 g_n1_2 xstage.s1_1 xstage.s1_2 g_s6_1 g_s6_2 xstage.s6_1 xstage.s6_2
+save xdrivers.xn1_1.back_x xdrivers.xn1_2.back_x xdrivers.xp2g_1.back_x xdrivers.xp2g_2.back_x xdrivers.xp2v_1.back_x xdrivers.xp2v_2.back_x xdrivers.xs4_1.back_x xdrivers.xs4_2.back_x xdrivers.xs6_1.back_x xdrivers.xs6_2.back_x
 tran 1n 25u uic
 let finish = time[length(time) - 1]
 if finish < 24.99u
@@ -184,5 +185,13 @@ if s6_off_other > s6_off
   let s6_off = s6_off_other
 end
 echo "s6_off_vgs_v = $&s6_off"
+
+* COMPLEMENT GATE INNER NODES
+foreach driver xn1_1 xn1_2 xp2g_1 xp2g_2 xp2v_1 xp2v_2 xs4_1 xs4_2 xs6_1 xs6_2
+  let high = vecmax(v(xdrivers.{$driver}.back_x))
+  let low = vecmin(v(xdrivers.{$driver}.back_x))
+  echo "back_x_high_{$driver}_v = $&high"
+  echo "back_x_low_{$driver}_v = $&low"
+end
 .endc
 .end
