@@ -15,7 +15,7 @@ rvref vref_src vref 100
 * AMPLIFIER AND VB DRIVER
 * trim at its mid code (16), normal mode
 xamp amp_in out cmp vcore 0 0 0 0 0 0 0 vci vcore vref 0 error_amp
-xcc out vb ret skip_req vcore vci vcore vref 0 charge_control
+xcc out vb ret skip_req vci vcore vref 0 charge_control
 * the two flying capacitors in turn load VB through the charge switches
 cvb vb 0 10p
 

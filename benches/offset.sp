@@ -42,7 +42,7 @@ rtap tap_src tap 800k
 xcal clk en en cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe pump_en vcl_en skip_en ready
 + vcore 0 cal_logic
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref 0 error_amp
-xcc out vb tap skip_req 0 vci vcore vref 0 charge_control ; vcl_en low, the driver's start-up would pull on out
+xcc out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p ; P2v drains of both capacitors and the VB route, estimate
 cskip skip_req 0 10f ; clock_gen input and route, estimate
 .model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]

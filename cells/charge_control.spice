@@ -1,4 +1,4 @@
-.subckt charge_control out vb tap skip_req vcl_en vci vcore vref vss
+.subckt charge_control out vb tap skip_req vci vcore vref vss
 
 * BIAS
 * The bias amplifier forces VREF across res_bias, so every current below is VREF/R and the
@@ -42,8 +42,9 @@ xreplica_mid_top replica_mid vci sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF, ca
 xreplica_mid_bottom replica_mid replica_source sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
 
 * FLOOR SERVO
-* The pair is degenerated so that its 1 uA tail slews floor_drive at 0.1 V/us from power-up
-* while Gm stays near 3.5 uS for a slow loop.
+* The pair is degenerated so that its 1 uA tail slews floor_drive at 0.3 V/us from power-up
+* while Gm stays near 3.5 uS. With 10 pF the floor took 9 to 19 us to start, against a VCL
+* release about 16 us after power-up.
 xservo_tail servo_tail bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
 xres_servo_mid servo_tail servo_mid_source vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kohm
 xres_servo_ref servo_tail servo_ref_source vss sky130_fd_pr__res_high_po w=0.35 l=200 ; matches res_servo_mid
@@ -51,7 +52,7 @@ xservo_in_mid servo_mirror replica_mid servo_mid_source vss sky130_fd_pr__nfet_g
 xservo_in_ref floor_drive floor_half servo_ref_source vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches servo_in_mid
 xservo_load_mid servo_mirror servo_mirror vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; diode on the replica side, long against the 1 V drain difference
 xservo_load_ref floor_drive servo_mirror vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy
-xservo_comp floor_drive vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, servo crossover estimated near 100 kHz
+xservo_comp floor_drive vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF, servo crossover near 150 kHz
 
 * CONTROL CURRENT
 * park_ref is a replica of the error amplifier's gain device at its park density, so the demand
@@ -75,15 +76,13 @@ xdemand_in6 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10
 xdemand_in7 vss out demand_in_source demand_in_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit 7
 xres_demand_ref demand_common demand_ref_source vss sky130_fd_pr__res_high_po w=0.35 l=220 ; dVX/dout near 1.3 at VX 2.55 V
 xdemand_ref demand_drain park_ref demand_ref_source demand_ref_source sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 0.2 uA
-xdemand_offset1 demand_drain bias_n demand_offset1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; nine bias_n units in series, about 0.09 uA
+xdemand_offset1 demand_drain bias_n demand_offset1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; seven bias_n units in series, about 0.12 uA
 xdemand_offset2 demand_offset1 bias_n demand_offset2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2
 xdemand_offset3 demand_offset2 bias_n demand_offset3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 3
 xdemand_offset4 demand_offset3 bias_n demand_offset4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 4
 xdemand_offset5 demand_offset4 bias_n demand_offset5 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 5
 xdemand_offset6 demand_offset5 bias_n demand_offset6 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 6
-xdemand_offset7 demand_offset6 bias_n demand_offset7 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 7
-xdemand_offset8 demand_offset7 bias_n demand_offset8 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 8
-xdemand_offset9 demand_offset8 bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 9
+xdemand_offset7 demand_offset6 bias_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 7
 xdemand_mirror demand_drain demand_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; takes what exceeds the offset
 xdemand_out target_low demand_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1, long against the drain swing with VCI
 
@@ -161,11 +160,15 @@ xfollower vci follower_gate vb vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1 
 
 * SKIP COMPARATOR
 * The resistor in the tap-side source puts the trip near -4 mV, a ratio of res_high_po, so it
-* holds over temperature. The cascodes keep every internal swing off the tap, which a 0.2 pF
+* holds over temperature, while the demand sits at the floor. The cascodes keep every internal swing off the tap, which a 0.2 pF
 * route would otherwise pass on to the amplifier input. Every node ahead of skip_out sits on a
 * diode load and moves by well under a volt, so a deep overdrive leaves nothing slow behind.
 xskip_tail skip_tail bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA, the input gm sets the small-overdrive delay
-xres_skip_offset skip_tail skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=4.4 ; about 4.9 kohm, 3.7 mV at 0.75 uA
+xres_skip_offset skip_deep skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=4 ; about 4.4 kohm, with skip_shallow 3.7 mV at 0.75 uA
+* Above the floor the trip moves to about -15 mV, so a demand left high by a load step down or
+* an early release still stops the run-down one packet past that level.
+xres_skip_deep skip_tail skip_deep vss sky130_fd_pr__res_high_po w=0.35 l=12.5 ; about 14 kohm, 10.5 mV at 0.75 uA
+xskip_shallow skip_tail floor_gate skip_deep vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; about 0.5 kohm at ss_cold with its source near 1 V
 xskip_in_tap skip_tap_drain tap skip_tap_source vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 32 um2 for about 1 mV of offset, wide for gm
 xskip_in_ref skip_ref_drain vss skip_tail vci sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; matches skip_in_tap
 xskip_cascode_tap skip_tap_node vss skip_tap_drain skip_tap_drain sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gate at GND, own well for a low Vsg
@@ -204,12 +207,27 @@ xskip_inv_n skip_high skip_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 n
 xskip_out_p skip_req skip_high vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 ns into 20 fF at VCORE 1.6 V
 xskip_out_n skip_req skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
 
+* FLOOR FLAG
+* floor_flag is high, and the skip trip shallow, while the demand is below about 45 nA, above
+* the 25 to 35 nA left at the park level. Above it a skip needs VCL 45 mV below target. With the
+* shallow trip at full load, a skipped cycle lifts VCL by about 80 mV, the tap then averages
+* above zero while the skip comparator holds VCL, and the amplifier raises VX instead of
+* taking the rail back.
+xfloor_sense floor_flag demand_drain vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1 copy of demand_out
+xfloor_flag_load floor_flag bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 27 nA, the threshold
+xfloor_inv_p floor_flag_b floor_flag vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate on floor_flag, long against the crossing current
+xfloor_inv_n floor_flag_b floor_flag vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long against the crossing current
+xfloor_buf_p floor_gate floor_flag_b vci vci sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the 0.2 pF gate of skip_shallow
+xfloor_buf_n floor_gate floor_flag_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+
 * HOLD
-* hold defaults high through a weak pull-up, so the follower stays off until vcl_en is
-* asserted, and also while VCORE is absent.
+* hold is pulled high while VCORE is absent, which keeps the follower off and VB at ground.
+* Once VCORE is up the driver runs, so VB already sits at VCI - VX_min when VCL is released.
+* Held until the release, VB started from ground and the first packets charged the capacitors
+* to nearly VCI, which on a re-enable with VCL still near -2.33 V carried it to -2.64 V.
 xhold_pullup_top hold_pullup vss vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; two in series, about 0.6 uA
 xhold_pullup hold vss hold_pullup vci sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; longest bin is 20 um
-xhold_enable hold vcl_en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wins over the pull-up at VCORE 1.6 V
+xhold_enable hold vcore vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wins over the pull-up at VCORE 1.6 V
 xhold_inv_p hold_b hold vci vci sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the NMOS for a mid trip
 xhold_inv_n hold_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
 xhold_follower follower_gate hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; overrides six source copies

@@ -24,7 +24,7 @@ xwells vci vcore ddvdh vss dsdo_wells
 
 * REGULATION
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref vss error_amp
-xcc out vb tap skip_req vcl_en vci vcore vref vss charge_control
+xcc out vb tap skip_req vci vcore vref vss charge_control
 
 * FLYING CAPACITORS
 * 100 pF each as four 25 pF MIM units at 2 fF/um2

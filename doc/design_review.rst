@@ -242,3 +242,56 @@ Third review: the revision after the first whole-converter run
      - Those two keep the whole search and run from zero; the load and line-step benches start
        from stored operating points; the clock generator has 188 transistors instead of 432.
      - CI wall time and each bench's CPU time printed by ``.ci/run``.
+
+Fourth review: skipping gated by the demand's floor
+---------------------------------------------------
+
+At full load the skip comparator took VCL into a relaxation cycle that held it off its target
+(see the design notes). The plan was changed so that skipping depends on the demand sitting at
+its floor, and that change was reviewed in the same way, from the specification and the
+changed plan only. The plan proposed to block skipping above the floor with a flag at about
+13 nA of demand; the build differs where the findings below say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Released without load (or re-enabled with VCL near its target) while the amplifier
+       raises the demand, a blocked skip lets VCL run to about -2.49 V, and only the loop and
+       the divider bring it back, past the 8 us that the plan allows.
+     - serious
+     - Skipping is never blocked. Above the floor the flag moves the skip trip from -4.4 mV to
+       -15.4 mV at the tap (``skip_threshold`` at tt), so VCL stops one packet past -2.445 V.
+       The parked demand was moved to the floor (0.2 to 6.7 mV of VX above it) and the flag
+       set at about 27 nA (22 to 29 mV of VX above the floor, ``vb_park`` at the four
+       corners), so the parked demand reads as the floor. VB is held only while VCORE is
+       absent, so it is at its parked level before the release.
+     - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
+       unloaded_vcl); ``disable`` review run at ff_hot (``make review``).
+   * - W2
+     - A load step from 50 to 5 uA with skipping blocked takes VCL to about -2.53 V for
+       several microseconds.
+     - moderate
+     - The deep trip of W1 bounds it at one packet past -2.445 V.
+     - ``loadstep`` bench (listed where not yet run at every corner).
+   * - W3
+     - Near the hand-over load, or with the skip comparator's offset above the amplifier's
+       set point, the two set points fight and VCL cycles by about 15 mV over several
+       microseconds.
+     - moderate
+     - No change: the trimmed amplifier offset is within 1.11 mV in 30 samples and the
+       shallow trip sits 4.4 mV below the target at the tap, so the trip stays below the
+       amplifier's set point unless the comparator's own offset exceeds about 3 mV.
+     - ``make sweep-load`` (not built yet, listed).
+   * - W4
+     - An asynchronous flag could remove a VCL transfer without its charge.
+     - moderate
+     - Not applicable as built: the flag only moves the comparator's trip, and clock_gen's skip
+       flop samples skip_req once for each charge and transfer.
+     - ``clock_phases`` block bench; ``startup`` and ``load`` rows.

@@ -68,7 +68,9 @@ def test_points_cover_each_row_supply_and_load():
             for ivcl in ("0", "50u"):
                 assert (corner, vdd, ivcl) in found
     assert ("tt", 3.0, "50u") in found
-    assert len(found) == 17
+    for corner, vdd in (("tt", 3.0), ("ss_cold", 2.8), ("ss_hot", 2.8), ("ff_hot", 3.3)):
+        assert (corner, vdd, "5u") in found
+    assert len(found) == 21
 
 
 def test_stored_points_come_from_the_signed_off_circuit():

@@ -77,8 +77,6 @@ vstrobe strobe_source 0 pwl(0 0 {1*trial+strobe_at} 0 {1*trial+strobe_at+1n} {vc
 + {11*trial+strobe_at+1n} {vcore} {11*trial+strobe_at+cycle} {vcore}
 + {11*trial+strobe_at+cycle+1n} 0)
 rstrobe strobe_source strobe 100
-venable enable_source 0 {vcore}
-renable enable_source vcl_en 100
 
 * DC SERVO
 * As in amp_ac: the operating points before the transient hold out at 2.01 V through the
@@ -93,7 +91,7 @@ rdivider servo tap 800k
 * AMPLIFIER AND ITS LOAD
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref 0 offset error_amp_trial
 ccmp cmp 0 10f ; cal_logic input and route, estimate
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p ; P2v drains of both capacitors and the VB route, estimate
 cskip skip_req 0 10f ; clock_gen input and route, estimate
 

@@ -28,8 +28,6 @@ rtrim0 trim0_source trim0 100
 rcal cal 0 100
 rarst arst 0 100
 rstrobe strobe 0 100
-venable enable_source 0 {vcore}
-renable enable_source vcl_en 100
 
 * DC SERVO
 * As in amp_ac: the servo holds out at 2.01 V through the divider's 800 kohm, so the tap reads
@@ -43,7 +41,7 @@ rdivider servo tap 800k
 * AMPLIFIER AND ITS LOAD
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref 0 error_amp
 ccmp cmp 0 10f ; cal_logic input and route, estimate
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p ; P2v drains of both capacitors and the VB route, estimate
 cskip skip_req 0 10f ; clock_gen input and route, estimate
 

@@ -25,12 +25,11 @@ rcal core_source cal 100
 rarst core_source arst 100
 rstrobe strobe 0 100
 rtap tap 0 800k
-renable vcl_en 0 100
 
 * AMPLIFIER AND ITS LOAD
 xamp tap out cmp trim4 trim3 trim2 trim1 trim0 cal arst strobe vci vcore vref 0 error_amp
 ccmp cmp 0 10f ; cal_logic input and route, estimate
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p ; P2v drains of both capacitors and the VB route, estimate
 cskip skip_req 0 10f ; clock_gen input and route, estimate
 

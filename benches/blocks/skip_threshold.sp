@@ -1,4 +1,4 @@
-skip threshold: the skip comparator of charge_control on slow ramps, overdrive steps and the full-load ripple
+skip threshold: the skip comparator of charge_control on slow ramps, overdrive steps and the full-load ripple, and its floor flag
 .options num_threads=1
 
 * SUPPLIES
@@ -8,9 +8,9 @@ vcore_source core_source 0 {vcore}
 rcore core_source vcore 5
 vref_source ref_source 0 1.2
 rref ref_source vref 100
-venable enable_source 0 {vcore}
-renable enable_source vcl_en 100
-vcontrol control_source 0 1.6
+* The demand sits at the floor (out below the park level), where skipping is allowed, except
+* in the full-load and floor-flag runs at the end.
+vcontrol control_source 0 pwl(0 0.3 1 0.3)
 rcontrol control_source out 100
 
 * TAP
@@ -25,13 +25,13 @@ rtap_free tap_source tap_free 800k
 ctap_free tap_free 0 0.2p
 
 * DRIVER
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p
 cskip skip_req 0 10f ; clock_gen flop and route, estimate
 
 .control
 set noaskquit
-save tap tap_free skip_req vcore
+save tap tap_free skip_req vcore out xdriver.park_ref
 save @m.xdriver.xskip_tail.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdriver.xskip_tail2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdriver.xskip_tail3.msky130_fd_pr__pfet_g5v0d10v5[id]
@@ -163,8 +163,10 @@ echo "skip_delay_worst_ns = $&worst"
 
 * FULL-LOAD RIPPLE
 * VCL ripple of 30 mV p-p is 10 mV p-p at the tap source, a sawtooth at the 4 MHz packet
-* rate around 0 V. skip_req must stay low throughout.
+* rate around 0 V, with the demand well above the floor (out at 1.6 V). skip_req must stay low
+* throughout.
 alter vshift dc = 0
+alter @vcontrol[pwl] = [ 0 1.6 4u 1.6 ]
 alter @vtap[pwl] = [ 0 5m 249n -5m 250n 5m 499n -5m 500n 5m 749n -5m 750n 5m 999n -5m 1u 5m 1.249u -5m 1.25u 5m 1.499u -5m 1.5u 5m 1.749u -5m 1.75u 5m 1.999u -5m 2u 5m 2.249u -5m 2.25u 5m 2.499u -5m 2.5u 5m 2.749u -5m 2.75u 5m 2.999u -5m 3u 5m 3.249u -5m 3.25u 5m 3.499u -5m 3.5u 5m 3.749u -5m 3.75u 5m 3.999u -5m ]
 tran 1n 4u
 meas tran ripple_low min v(tap) from=1u to=4u
@@ -176,6 +178,43 @@ let ripple_skip_v = ripple_skip
 echo "tap_ripple_mv = $&ripple_mv"
 echo "tap_ripple_low_mv = $&ripple_low_mv"
 echo "ripple_skip_req_max_v = $&ripple_skip_v"
+
+* FLOOR FLAG
+* The tap is held 10 mV below the shallow trip and above the deep one while out rises from
+* 0.3 V at 0.1 V/us. Skipping must stop above the park level (the demand's start, park_ref)
+* and go on below it.
+alter vshift dc = 0
+alter @vtap[pwl] = [ 0 -10m 20u -10m ]
+alter @vcontrol[pwl] = [ 0 0.3 1u 0.3 15u 1.7 20u 1.7 ]
+tran 5n 20u
+let block_out = 0
+meas tran block_out find v(out) when v(skip_req)=$switch_level fall=1
+meas tran park_level avg v(xdriver.park_ref) from=1u to=15u
+meas tran blocked_level max v(skip_req) from=16u to=20u
+if block_out = 0
+  echo "skip_threshold: the floor flag never blocked skipping"
+  set failures = 1
+  let block_out = 10
+end
+let block_above_park_mv = (block_out - park_level) * 1e3
+let blocked_mv = blocked_level * 1e3
+echo "floor_flag_above_park_mv = $&block_above_park_mv"
+echo "skip_req_blocked_mv = $&blocked_mv"
+
+* DEEP TRIP
+* With the demand above the floor (out at 1.6 V) the tap ramps from +2 mV to -25 mV and back.
+alter @vcontrol[pwl] = [ 0 1.6 42u 1.6 ]
+alter @vtap[pwl] = [ 0 2m 2u 2m 22u -25m 42u 2m ]
+tran 5n 42u
+let deep_trip = 1
+meas tran deep_trip find v(tap) when v(skip_req)=$switch_level rise=1
+if deep_trip > 0.5
+  echo "skip_threshold: skip_req never crossed on the deep ramp"
+  set failures = 1
+  let deep_trip = -1
+end
+let deep_trip_mv = deep_trip * 1e3
+echo "skip_deep_trip_mv = $&deep_trip_mv"
 echo "skip_bench_failures = $failures"
 .endc
 .end

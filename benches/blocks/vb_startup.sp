@@ -1,15 +1,13 @@
-vb startup: charge_control from all nodes at 0 V with VCI and VREF ramped, VCL enabled at 20 us
+vb startup: charge_control from all nodes at 0 V with VCI and VREF ramped, VCORE up 15 us later
 .options num_threads=1
 
 * SUPPLIES
 vsupply supply_source 0 pwl(0 0 5u {vdd})
 rsupply supply_source vci 2
-vcore_source core_source 0 pwl(0 0 5u {vcore})
+vcore_source core_source 0 pwl(0 0 15u 0 20u {vcore})
 rcore core_source vcore 5
 vref_source ref_source 0 pwl(0 0 5u 1.2)
 rref ref_source vref 100
-venable enable_source 0 pwl(0 0 20u 0 20.01u {vcore})
-renable enable_source vcl_en 100
 
 * LOWEST DEMAND AND TAP AT TARGET
 vcontrol control_source 0 0.4
@@ -19,7 +17,7 @@ rtap tap_source tap 800k
 ctap tap 0 0.2p
 
 * DRIVER
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p
 cskip skip_req 0 10f
 
@@ -27,7 +25,7 @@ cskip skip_req 0 10f
 set noaskquit
 save vb vci skip_req xdriver.floor_drive
 tran 10n 40u uic
-meas tran held_vb max v(vb) from=0 to=20u
+meas tran held_vb max v(vb) from=0 to=15u
 meas tran floor_drive_30 find v(xdriver.floor_drive) at=30u
 meas tran floor_drive_40 find v(xdriver.floor_drive) at=40u
 let vx = v(vci) - v(vb)

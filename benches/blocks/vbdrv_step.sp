@@ -12,8 +12,6 @@ vcore_source core_source 0 {vcore}
 rcore core_source vcore 5
 vref_source ref_source 0 1.2
 rref ref_source vref 100
-venable enable_source 0 {vcore}
-renable enable_source vcl_en 100
 
 * CONTROL INPUT
 vcontrol control_source 0 1.9
@@ -26,7 +24,7 @@ rtap tap_source tap 800k
 ctap tap 0 0.2p
 
 * DRIVER
-xdriver out vb tap skip_req vcl_en vci vcore vref 0 charge_control
+xdriver out vb tap skip_req vci vcore vref 0 charge_control
 cvb vb 0 0.5p ; P2v drains of both capacitors and the VB route, estimate
 cskip skip_req 0 10f ; clock_gen input and route, estimate
 
@@ -66,8 +64,9 @@ set vx_floor = $&vx_rest_floor
 echo "vx_rest_floor_v = $vx_floor"
 
 * SKIP TRIP
+* At VX 2.55 V the demand is above the floor, so this is the deep trip near -15 mV.
 alter vcontrol dc = $control
-dc vtap 0.005 -0.012 -0.0001
+dc vtap 0.005 -0.025 -0.0001
 meas dc skip_trip when v(skip_req)=0.5*v(vcore) rise=1
 let skip_trip_mv = skip_trip * 1e3
 echo "skip_trip_mv = $&skip_trip_mv"

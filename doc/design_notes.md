@@ -44,7 +44,7 @@ estimated wire loads) or from the extracted power stage.
   output, which turned the open NMOS switch back on.
 - Fix: the open end is tied to the output during calibration.
 
-## Offset search wrong in 9 of 30 mismatch samples (open)
+## Offset search wrong in 9 of 30 mismatch samples
 
 - Seen: `offset` bench, tt, 30 samples: trimmed offsets from -7.2 to +9.5 mV, 9 outside 2 mV.
   The failing samples end at codes 7 or 24: the second trial (bit 3) decides wrongly although its
@@ -53,9 +53,9 @@ estimated wire loads) or from the extracted power stage.
   stage rather than the first-stage residual when the previous trial left the output at a rail.
   The same sample replayed with another stop time took a different first decision, so the
   result depends on the time steps at the release.
-- First attempt recorded here; the row stays in `signoff/pending` with its figure. The next
-  attempt is a preamplifier-and-latch comparator for calibration, or a longer reset of the
-  second stage's cascode node.
+- Fix: each trial is decided by a preamplifier and latch across the first stage, reset to the
+  diode point at the start of every trial (see the calibration entries below). The offset rows
+  are met in the CI run.
 
 ## Co-simulated logic cannot run twice in one deck
 
@@ -98,15 +98,15 @@ estimated wire loads) or from the extracted power stage.
   then took 13 minutes. The clock generator has since been rebuilt with 188 transistors instead
   of 432, and the load and line-step benches start from stored operating points (below).
 
-## VCL limit cycle once skipping starts (open)
+## VCL limit cycle once skipping starts
 
 - Seen: `load` bench, last whole run: VCL -2.548 V at ss_cold (2.8 V, no load) and -2.510 V at
   tt (3.3 V, 50 uA). The VCL waveform of those runs swings between about -1.3 V and -2.55 V after
   skipping is enabled (33 us), where the runs without a miss have settled by then.
 - Cause, from the waveforms only: the skip comparator samples a demand that the 20 to 26 kHz
   loop moves slowly, so whole runs of packets are skipped and then delivered at once.
-- Not fixed yet; the rows stand in `signoff/pending`. A skip floor with more hysteresis, or a
-  skip decision taken from VCL itself, is the next attempt.
+- Fix: the skip decision is taken from VCL itself, by a comparator on the tap, and the demand
+  is clamped at a VX floor set on VX (see the skip comparator and VX floor entries below).
 
 ## Stress figure counted well junctions
 
@@ -226,23 +226,72 @@ estimated wire loads) or from the extracted power stage.
   release, so VCL comes in from the floor first, and the skip comparator was rebuilt to decide
   within 82 to 139 ns for overdrives from 1 to 60 mV (`skip_threshold`).
 
-## VCL loop too slow in large signal (open)
+## Skipping at full load held VCL off its target
 
 - Seen: CI run, `startup` bench: both rails within 2 % only after 44.4 to 45.4 us at tt,
-  ss_cold and ss_hot; `load` runs at full load still drift by up to 59 mV over their 10 us window;
-  `linestep`: 63 to 75 mV at the same three corners.
-- Cause, as far as run down: the first stage is degenerated to a Gm of 1.8 uS for the trim
-  step's accuracy, so for tap errors of 10 to 20 mV it moves the demand by only a few mV/us
-  into the 5 pF Miller capacitor. The line step's 60 to 70 mV is far more than the 4 to 6 mV by
-  which the VB driver alone moves VX (`vbdrv_step`), and where the rest enters is not run down.
-- Attempts so far: the demand aligned with the park level (one), the amplifier held until VCL
-  has come in (two). A third, a slew boost or a less degenerated first stage in normal mode, is
-  the next step. The rows stand in `signoff/pending`.
+  ss_cold and ss_hot; `load` runs at full load still drifted by up to 59 mV over their 10 us
+  window; `linestep`: 63 to 75 mV at the same three corners.
+- First reading, which was wrong: the degenerated first stage (Gm 1.8 uS into 5 pF) moves the
+  demand too slowly. Two attempts rested on it, the demand aligned with the park level and the
+  amplifier held until VCL has come in. Neither moved the three rows.
+- Cause, from a `linestep` run at tt with the demand, VB, the tap and skip_req saved: the skip
+  comparator fired at full load. Its trip (tap at -4.5 mV, VCL 13.5 mV below target) lies inside
+  the rail's excursion at 50 uA, and a skipped cycle lifts VCL by about 80 mV (50 uA into
+  300 pF for 500 ns). VCL then ran a relaxation cycle of about 2 us, with cycle averages from
+  -2.356 to -2.429 V, in which the tap averaged about +3 mV. The amplifier saw VCL above target
+  and raised VX (2.65 V, about 50 mV more than the load needs), so it never took the rail back.
+  The line step's 63 mV and the start-up's late entry into the 2 % band were this cycle.
+- Fix (third attempt): a floor flag in charge_control compares a copy of the demand current
+  with 45 nA. While the demand sits at the floor the skip trip stays at -4.4 mV; above it a
+  switch in the comparator's tap-side source moves the trip to -15.4 mV (`skip_threshold` at
+  tt), so at full load no packet is skipped and the amplifier alone holds VCL, while a demand
+  left high by a load step down or an early release still stops one packet past -2.445 V.
+  The flag turns at out 9 mV above the park level (VX 33 mV above the floor against 22 mV at
+  park, DC sweep of the same block at tt).
+- Result on the schematic with the extracted stage at tt: `startup` 19.4 us (was 45.4 us) with
+  VCL ripple 23.8 mV and no skipped packet after the release; `linestep` 20.9 mV (was 63 mV),
+  of which the cycle average moves by 6 mV and the rest is ripple. The other corners are read
+  from the CI run.
 
-## Floating node in the new S6 driver
+## Floating node in the bootstrapped drivers
 
 - Seen: one development `startup` run at ss_cold gave a stress figure of 23.47 V, on the inner
   node of the series pair that drives the complement clamp of the S6 driver (xs6_1.back_x).
-- Cause: that node floats while both devices of the pair are off, and their gate edges pump
-  it. The CI run of the same bench gave 4.39 V at ss_cold, so the figure depends on the time
-  steps. The node needs a keeper or a different gate, not built yet.
+  The CI run of the same bench gave 4.39 V at ss_cold, so the figure depended on the time steps.
+- Cause: in all four bootstrapped drivers that node floated while both devices of the pair
+  were off, and their gate edges pumped it through the drain junction, which rectifies.
+- Fix: the device on drive is placed at the rail and a minimum keeper on drive holds the inner
+  node while that device is off, so the node follows drive and never floats. `stage_drive` and
+  `park_sequence` still pass at every corner and print the peak of every back_x node.
+
+## Trim reference loop with 31 degrees of margin
+
+- Seen: `trim_ref_loop` block bench (loop cut at the follower's gate, double injection):
+  31.2 degrees at tt and 30.8 degrees at ss_cold, against the 45 degrees held for every loop.
+- Cause: 32 fF on trim_drain put the loop's crossover near 1.5 MHz, too close to the pole of
+  the follower on about 1 pF of unit gates. A 3 uA follower gave only 35 degrees.
+- Fix: trim_comp of 72 fF. 59 degrees at tt and ss_cold; `amp_trim_settle` gives 4.41 us at
+  ss_cold against its 4.5 us (0.1 pF gave 66 degrees but 4.9 us).
+
+## VX floor late at the VCL release
+
+- Seen: `bias_start` block bench: the floor unit's current reached 1 % of its final value 9 to
+  19 us after the supplies, while VCL is released about 16 us after power-up.
+- Cause: the servo's 1 uA tail slews its 10 pF compensation at 0.1 V/us, and floor_drive must
+  rise by about 1.5 V.
+- Fix: 3 pF. The floor starts within 7.7 us at ss_hot (`bias_start`) and the servo keeps
+  63 degrees at tt (`floor_servo_loop`).
+
+## VCL past -2.6 V on a re-enable
+
+- Seen: `disable` review run at ff_hot without load (en low for 5 us with both rails up): at
+  the VCL release after the new calibration VCL went from -2.33 V to -2.642 V within 1 us and
+  came back on the divider's 1 uA only.
+- Cause: the VB driver was held with VB at ground until vcl_en, and took about 1 us to bring VB
+  up, so the first packets charged the capacitors to nearly VCI. From zero this is hidden
+  because VCL is far from its target.
+- Fix: the driver is held only while VCORE is absent, so VB sits at VCI - VX_min, with the
+  amplifier parked, before the release. vcl_en no longer reaches charge_control, and its port
+  was removed. The parked demand was also moved to the floor (0.2 to 6.7 mV of VX above it
+  at the four corners, `vb_park`).
+
