@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops layout drc lvs pex layout-png clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops review layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -47,6 +47,16 @@ benches/blocks/park_save.inc: benches/blocks/park_sequence.sp cells/dsdo_stage.s
 # The load and line-step benches start from these; remake them after any change to a cell.
 ops: rtl layout
 	$(PYTHON) -m leirapump.ops
+
+# REVIEW RUNS
+# The whole converter in the design review's cases, one run at a time, outside CI. Their
+# figures are recorded in doc/design_review.rst.
+review: rtl layout
+	$(SIGNOFF) sim benches/review/review.toml disable --corner ff_hot --out build/review/disable -j 1
+	$(SIGNOFF) sim benches/review/review.toml unload --corner ff_hot --out build/review/unload -j 1
+	$(SIGNOFF) sim benches/review/review.toml short --corner ff_hot --out build/review/short -j 1
+	$(SIGNOFF) sim benches/review/review.toml powerup --corner ff_hot --out build/review/powerup_ff_hot -j 1
+	$(SIGNOFF) sim benches/review/review.toml powerup --corner ss_cold --out build/review/powerup_ss_cold -j 1
 
 # WHOLE CONVERTER AT TYPICAL
 typ: rtl

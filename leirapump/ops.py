@@ -18,6 +18,7 @@ CONFIG = "benches/op.toml"
 LIMITS = ROOT / "signoff" / "leira_pump.limits.toml"
 SUPPLIES = (2.8, 3.3)
 LOADS = ("0", "50u")
+STEP_LOAD = "5u"  # the load step's light load
 DUT_PORTS = {"vci", "vcore", "vref", "clk", "en", "ddvdh", "vcl", "ready"}
 NODE = re.compile(r"^\.ic v\(([^)]+)\)", re.I)
 
@@ -31,11 +32,13 @@ def kept(line):
 
 
 def points():
-    """(corner, vdd, ivcl) for the load rows' supplies and loads, and each corner's own supply at full load."""
+    """(corner, vdd, ivcl) for the load rows' supplies and loads, and each corner's own supply at full
+    load and at the load step's light load."""
     corners = tomllib.loads(LIMITS.read_text())["corner"]
     found = []
     for corner in corners:
-        wanted = [(vdd, ivcl) for vdd in SUPPLIES for ivcl in LOADS] + [(corner["vdd"], DEFAULT_IVCL)]
+        wanted = [(vdd, ivcl) for vdd in SUPPLIES for ivcl in LOADS]
+        wanted += [(corner["vdd"], DEFAULT_IVCL), (corner["vdd"], STEP_LOAD)]
         for vdd, ivcl in wanted:
             if (corner["name"], float(vdd), ivcl) not in [(c, float(v), i) for c, v, i in found]:
                 found.append((corner["name"], vdd, ivcl))
