@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops review layout drc lvs pex layout-png clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -57,6 +57,18 @@ review: rtl layout
 	$(SIGNOFF) sim benches/review/review.toml short --corner ff_hot --out build/review/short -j 1
 	$(SIGNOFF) sim benches/review/review.toml powerup --corner ff_hot --out build/review/powerup_ff_hot -j 1
 	$(SIGNOFF) sim benches/review/review.toml powerup --corner ss_cold --out build/review/powerup_ss_cold -j 1
+
+# BLOCK BENCHES
+# Each block's own configuration at every corner, outside CI; the figures are recorded in doc/.
+BLOCK_CONFIGS := $(wildcard benches/blocks/*.toml)
+
+blocks: rtl layout
+	@status=0; for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# VCL LOAD STEP
+# From the light-load stored points, at every corner, outside CI.
+loadstep: rtl layout
+	$(SIGNOFF) run benches/loadstep.toml
 
 # WHOLE CONVERTER AT TYPICAL
 typ: rtl

@@ -5,6 +5,9 @@ leira-pump under load from its stored operating point: rails, ripple and efficie
 .include op.ic
 .model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["./resume.vvp"]
 .save v(ddvdh) v(vcl) v(en) v(vci) v(vci_src) i(vvci) i(vmddvdh) i(vmvcl)
+.save v(vcore) i(vvcore) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.s5_1) v(xdut.s5_2)
+.save v(xdut.p2v_1) v(xdut.p2v_2) v(xdut.xstage.s2_1) v(xdut.xstage.s2_2)
+.save @m.xdut.xcc.xsink.msky130_fd_pr__nfet_g5v0d10v5[id]
 .options num_threads=1 klu
 
 .control

@@ -3,6 +3,7 @@ leira-pump without load: VCI current once both rails have settled
 .include $ROOT/benches/converter.inc
 .model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_logic.vvp"]
 .save v(ddvdh) v(vcl) v(en) v(vci) v(vci_src) i(vvci)
+.save v(xdut.g_s4_1) v(xdut.g_s4_2) v(xdut.g_s6_1) v(xdut.g_s6_2) v(xdut.s4_1) v(xdut.s4_2) v(xdut.s6_1) v(xdut.s6_2)
 .options num_threads=1 klu
 
 .control

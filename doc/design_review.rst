@@ -54,7 +54,12 @@ First review of the plan
      - Either supply can feed the other through a well when one comes up first.
      - moderate
      - N1's p-well on VCI; a VCORE-present detector holds the VB follower and the shifters.
-     - Power-up sequencing bench not built yet (listed).
+     - ``powerup`` review run (``make review``, cells of commit 261a8f4) at ff_hot and ss_cold,
+       each supply 10 us ahead of the other, en high: the supply that is down takes at most
+       0.02 uA on average and 0.11 uA over any clock period; the one that is up draws no more
+       than its bias (VCI 26.9 and 34.3 uA, VCORE 0.39 and 0.58 uA); stress 5.15 V. Peaks of
+       up to 14.8 uA last a few ns at the bench clock's edges, which the bench drives at the
+       VCORE level before VCORE is up.
    * - R5
      - A shorted DDVDH puts 2 VCI across S4's outer gate.
      - moderate
@@ -62,7 +67,10 @@ First review of the plan
      - ``park_sequence`` block bench (gate drivers and stage, schematic): a 10 ohm short
        stops the pump and parks S4 in 16 to 23 ns at every corner; at ff_hot S4's outer gate
        sees 5.78 V for about 7 ns. A 100 ohm short stops the pump only at ss_cold (DDVDH rests
-       at 1.3 to 1.6 V, above the trip). The whole-converter short run is listed.
+       at 1.3 to 1.6 V, above the trip). ``short`` review run at ff_hot (100 ohm from 2 to
+       12 us, cells of commit 261a8f4): stress 5.01 V, but the pump is not stopped, because
+       the pre-charge device holds DDVDH at 1.78 to 1.87 V, above the trip near 1.49 V; DDVDH
+       is back within 2 % 3.3 us after the release. Both misses are listed.
    * - O1
      - Same case as B1: a PMOS follower cannot sink at VB near 0.2 V.
      - serious
@@ -158,7 +166,10 @@ Second review of the plan
      - ``park_sequence`` block bench at every corner: on disable with the rails up both
        switches stay off, each flying capacitor holds at most 3.29 V, S4 parks 3.1 to 3.6 us
        and S6 17 to 24 us into the rails' decay; a re-enable with the rails up does not park.
-       The whole-converter run is listed.
+       ``disable`` review run at ff_hot without load (en low for 5 us, cells of commit
+       261a8f4): stress 5.20 V and no parking with the rails up, but VCL went to -2.642 V at
+       the re-enable because the VB driver was held at ground until the release; the driver
+       now runs once VCORE is up (design notes), and the run on the new cells is listed.
    * - S4
      - A 200 kHz crossover ignores the pump's own output pole near 140 kHz and its 250 ns of
        delay; an AC bench with frozen switches cannot see them.
@@ -175,7 +186,10 @@ Second review of the plan
        the VB clamp moved above the regulation range (1.00 to 1.04 V).
      - ``vb_p2_off`` block bench at ff_hot: 0.013 V of off source-gate voltage with VB at
        1.0 V; ``vbdrv_step``: VB 0.87 V at VCI 3.4 V and the lowest demand, clamp 1.00 to
-       1.04 V. A converter run with the load removed is listed.
+       1.04 V. ``unload`` review run at ff_hot, 3.3 V (VCL load removed at t = 0, cells of
+       commit 261a8f4): the highest level that VB holds for 10 ns is 0.833 V and VCL's worst
+       cycle average -2.4387 V; VB spikes to 1.87 V for under 2 ns at switching edges
+       (listed).
 
 Third review: the revision after the first whole-converter run
 ---------------------------------------------------------------

@@ -88,3 +88,34 @@ def cycle_means(time, value, start, stop, period):
 def farthest(values, target):
     """The value farthest from target; ties keep the first."""
     return worst(values, key=lambda value: abs(value - target))
+
+
+def before_rising_edges(time, signal, level, value, start, stop):
+    """Value at the last sample before each rising crossing of signal through level in [start, stop]."""
+    _check(time, signal)
+    _check(time, value)
+    found = []
+    for k in range(1, len(time)):
+        if start <= time[k] <= stop and signal[k - 1] < level <= signal[k]:
+            found.append(value[k - 1])
+    return found
+
+
+def integrals_while_high(time, signal, level, value, start, stop):
+    """Trapezoidal integral of value over each interval in which signal stays above level. An
+    interval cut by the window's start or stop is not counted."""
+    _check(time, signal)
+    _check(time, value)
+    found, area, inside = [], 0.0, False
+    for k in range(1, len(time)):
+        if not start <= time[k - 1] <= stop or not start <= time[k] <= stop:
+            inside, area = False, 0.0
+            continue
+        if signal[k - 1] < level <= signal[k]:
+            inside, area = True, 0.0
+        elif inside and signal[k - 1] >= level > signal[k]:
+            found.append(area)
+            inside = False
+        if inside:
+            area += (time[k] - time[k - 1]) * (value[k - 1] + value[k]) / 2
+    return found

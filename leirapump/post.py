@@ -18,6 +18,7 @@ VCL_TARGET = -2.40
 NO_LOAD_WINDOW = 25e-6  # at least five skip periods
 SETTLE_BAND = 0.02   # both rails within 2 % of their final value
 STEP_SEARCH = 2e-6   # the VCI ramp at power-up is not the step
+SINK_CURRENT = "@m.xdut.xcc.xsink.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 
 def vector(columns, *names):
@@ -80,7 +81,39 @@ def load(columns, run_dir):
     p_ddvdh = [v * i for v, i in zip(vector(columns, "ddvdh"), branch(columns, "vmddvdh"))]
     p_vcl = [-v * i for v, i in zip(vector(columns, "vcl"), branch(columns, "vmvcl"))]
     figures["efficiency_pct"] = 100 * measure.efficiency(time, [p_ddvdh, p_vcl], p_in, start, stop)
+    figures.update(charge_quarters(columns, start, stop))
     return figures, None
+
+
+def charge_quarters(columns, start, stop):
+    """Over [start, stop]: the flying capacitor's voltage at the end of each VCL charge quarter
+    (its last sample before the VCL transfer starts), the charge that the VB driver's pull-down
+    sinks in each quarter, the peak of S2's inner node above VCORE, and the largest cycle average
+    of current fed into VCORE. Quarters skipped by the skip comparator have no transfer and are
+    not counted; vcl_packets says how many were."""
+    time = vector(columns, "time")
+    sink = vector(columns, SINK_CURRENT)
+    vx_end, sunk = [], []
+    for side in (1, 2):
+        transfer = vector(columns, f"xdut.s5_{side}")
+        charge = vector(columns, f"xdut.p2v_{side}")
+        level = 0.5 * max(transfer)
+        plate = [top - bottom for top, bottom in zip(vector(columns, f"xdut.c{side}p"), vector(columns, f"xdut.c{side}n"))]
+        vx_end += measure.before_rising_edges(time, transfer, level, plate, start, stop)
+        sunk += measure.integrals_while_high(time, charge, level, sink, start, stop)
+    figures = {"vcl_packets": len(vx_end)}
+    if vx_end:
+        figures["vx_end_min_v"] = min(vx_end)
+        figures["vx_end_max_v"] = max(vx_end)
+    if sunk:
+        figures["sink_charge_max_pc"] = 1e12 * max(sunk)
+    vcore = vector(columns, "vcore")
+    inner = [max(a, b) - c for a, b, c in zip(vector(columns, "xdut.xstage.s2_1"), vector(columns, "xdut.xstage.s2_2"), vcore)]
+    _, inner = measure.window(time, inner, start, stop)
+    figures["s2_above_vcore_v"] = max(inner)
+    fed = measure.cycle_means(time, branch(columns, "vvcore"), start, stop, CYCLE)
+    figures["vcore_fed_ua"] = 1e6 * max(fed)
+    return figures
 
 
 def settled_rails(columns):
@@ -134,7 +167,28 @@ def noload(columns, run_dir):
                                    for rail in ("ddvdh", "vcl"))
     current = [-i for i in branch(columns, "vvci")]
     figures["ivci_ua"] = 1e6 * measure.mean(time, current, time[-1] - NO_LOAD_WINDOW, time[-1])
+    figures.update(off_drive(columns, time[-1] - NO_LOAD_WINDOW, time[-1]))
     return figures, None
+
+
+def off_drive(columns, start, stop):
+    """Gate-source voltage of S4's and S6's outer devices at the end of each off interval (the
+    last sample before the switch's phase rises), where the bootstrapped gate has drooped most:
+    S4 as source-gate voltage from DDVDH, S6 as gate-source voltage from VCL. The largest over
+    both capacitors is printed; zero or less is fully off."""
+    time = vector(columns, "time")
+    ddvdh, vcl = vector(columns, "ddvdh"), vector(columns, "vcl")
+    s4, s6 = [], []
+    for side in (1, 2):
+        phase = vector(columns, f"xdut.s4_{side}")
+        source_gate = [d - g for d, g in zip(ddvdh, vector(columns, f"xdut.g_s4_{side}"))]
+        s4 += measure.before_rising_edges(time, phase, 0.5 * max(phase), source_gate, start, stop)
+        phase = vector(columns, f"xdut.s6_{side}")
+        gate_source = [g - v for g, v in zip(vector(columns, f"xdut.g_s6_{side}"), vcl)]
+        s6 += measure.before_rising_edges(time, phase, 0.5 * max(phase), gate_source, start, stop)
+    if not s4 or not s6:
+        raise ValueError("S4 or S6 never closed in the window")
+    return {"s4_off_vsg_v": max(s4), "s6_off_vgs_v": max(s6)}
 
 
 BENCHES = {"typ": typical, "startup": startup, "load": load, "linestep": linestep, "noload": noload}

@@ -110,3 +110,39 @@ def test_farthest_in_both_orders_and_either_side():
     assert measure.farthest([-2.41, -2.38], -2.40) == -2.38
     with pytest.raises(ValueError):
         measure.farthest([], -2.40)
+
+
+def pulses(time, period, high_from, high_to, level=1.8):
+    return [level if high_from <= (t % period) < high_to else 0.0 for t in time]
+
+
+def test_value_before_each_rising_edge():
+    time = [k * 1e-9 for k in range(2001)]
+    signal = pulses(time, 500e-9, 250e-9, 375e-9)
+    value = [1e6 * t for t in time]  # 1 V/us, so the value names the edge's time
+    found = measure.before_rising_edges(time, signal, 0.9, value, 0.0, 2e-6)
+    assert found == pytest.approx([0.249, 0.749, 1.249, 1.749], abs=1e-6)
+    # a window that starts after the first edge leaves it out
+    assert len(measure.before_rising_edges(time, signal, 0.9, value, 0.3e-6, 2e-6)) == 3
+    # the inverted signal rises where the pulses fall
+    inverted = [1.8 - s for s in signal]
+    found = measure.before_rising_edges(time, inverted, 0.9, value, 0.0, 2e-6)
+    assert found == pytest.approx([0.374, 0.874, 1.374, 1.874], abs=1e-6)
+    with pytest.raises(ValueError):
+        measure.before_rising_edges(time, signal[:-1], 0.9, value, 0.0, 2e-6)
+
+
+def test_integral_over_each_high_interval():
+    time = [k * 1e-9 for k in range(2001)]
+    signal = pulses(time, 500e-9, 125e-9, 250e-9)
+    current = [2e-4 if s > 0.9 else 1e-5 for s in signal]
+    found = measure.integrals_while_high(time, signal, 0.9, current, 0.0, 2e-6)
+    # 0.2 mA for 125 ns is 25 pC; the samples next to each edge add at most one 1 ns step
+    assert len(found) == 4
+    for charge in found:
+        assert charge == pytest.approx(25e-12, rel=0.02)
+    # an interval cut by the window is left out, whichever end cuts it
+    assert len(measure.integrals_while_high(time, signal, 0.9, current, 0.2e-6, 2e-6)) == 3
+    assert len(measure.integrals_while_high(time, signal, 0.9, current, 0.0, 1.7e-6)) == 3
+    with pytest.raises(ValueError):
+        measure.integrals_while_high(time, signal, 0.9, current[:10], 0.0, 2e-6)

@@ -42,6 +42,50 @@ def converter_columns(points=4001, stop=40e-6):
     }
 
 
+def with_quarters(columns, vx=(2.60, 2.55), sink=(2e-4, 1e-4), transfers=True):
+    """Phase, plate, sink and VCORE vectors for the load bench's charge-quarter figures: each
+    capacitor's VCL charge quarter (p2v) is followed by its VCL transfer (s5), capacitor 1 in
+    the second half of each 500 ns cycle and capacitor 2 in the first."""
+    time = columns["time"]
+    phase = [t % 500e-9 for t in time]
+    def high(lo, hi):
+        return [1.8 if lo <= f < hi else 0.0 for f in phase]
+    columns = dict(columns)
+    columns["v(xdut.p2v_1)"] = high(125e-9, 250e-9)
+    columns["v(xdut.s5_1)"] = high(250e-9, 375e-9) if transfers else [0.0] * len(time)
+    columns["v(xdut.p2v_2)"] = high(375e-9, 500e-9)
+    columns["v(xdut.s5_2)"] = high(0.0, 125e-9) if transfers else [0.0] * len(time)
+    columns["v(xdut.c1p)"] = [vx[0]] * len(time)
+    columns["v(xdut.c1n)"] = [0.0] * len(time)
+    columns["v(xdut.c2p)"] = [vx[1] + 0.5] * len(time)
+    columns["v(xdut.c2n)"] = [0.5] * len(time)
+    columns[post.SINK_CURRENT] = [sink[0] * (a > 0.9) + sink[1] * (b > 0.9)
+                                  for a, b in zip(columns["v(xdut.p2v_1)"], columns["v(xdut.p2v_2)"])]
+    # S2's inner node peaks 0.3 V above VCORE once, on capacitor 2
+    columns["v(vcore)"] = [1.8] * len(time)
+    peak_at = time[-1] - 3e-6
+    columns["v(xdut.xstage.s2_1)"] = [0.2] * len(time)
+    columns["v(xdut.xstage.s2_2)"] = [2.1 if abs(t - peak_at) < 5e-9 else 0.2 for t in time]
+    # VCORE draws 1 uA except for one cycle in which 2 uA are fed into it
+    columns["i(vvcore)"] = [2e-6 if peak_at <= t < peak_at + 500e-9 else -1e-6 for t in time]
+    return columns
+
+
+def with_off_drive(columns, s4_off=(0.25, 0.20), s6_off=(-0.60, -0.50), closing=True):
+    """S4 and S6 phases and outer gates: each switch closes once a cycle, and between closings
+    its gate sits at the given off level from its rail (S4 source-gate, S6 gate-source)."""
+    time = columns["time"]
+    phase = [t % 500e-9 for t in time]
+    columns = dict(columns)
+    for side, (lo, hi) in ((1, (125e-9, 250e-9)), (2, (375e-9, 500e-9))):
+        on = [closing and lo <= f < hi for f in phase]
+        columns[f"v(xdut.s4_{side})"] = [1.8 if o else 0.0 for o in on]
+        columns[f"v(xdut.s6_{side})"] = [1.8 if o else 0.0 for o in on]
+        columns[f"v(xdut.g_s4_{side})"] = [d - (2.3 if o else s4_off[side - 1]) for d, o in zip(columns["v(ddvdh)"], on)]
+        columns[f"v(xdut.g_s6_{side})"] = [v + (2.4 if o else s6_off[side - 1]) for v, o in zip(columns["v(vcl)"], on)]
+    return columns
+
+
 def test_startup_figures(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     write_raw(tmp_path / "startup.raw", converter_columns())
@@ -57,7 +101,7 @@ def test_startup_figures(tmp_path):
 
 
 def test_load_figures(tmp_path):
-    write_raw(tmp_path / "load.raw", converter_columns())
+    write_raw(tmp_path / "load.raw", with_quarters(converter_columns()))
     from leirapump.raw import read_raw
     figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
     assert figures["ddvdh_ripple_mv"] == pytest.approx(40, rel=0.02)
@@ -101,7 +145,7 @@ def test_linestep_without_a_step_fails(tmp_path):
 
 def test_noload_current(tmp_path):
     from leirapump.raw import read_raw
-    columns = converter_columns()
+    columns = with_off_drive(converter_columns())
     write_raw(tmp_path / "noload.raw", columns)
     figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
     assert figures["ivci_ua"] == pytest.approx(500)
@@ -127,7 +171,7 @@ def drifting_columns(drift_per_us, stop=12e-6, points=12001):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_load_reads_a_moving_rail_at_its_worst_cycle(tmp_path, sign):
     from leirapump.raw import read_raw
-    write_raw(tmp_path / "load.raw", drifting_columns(sign * 3e-3))
+    write_raw(tmp_path / "load.raw", with_quarters(drifting_columns(sign * 3e-3)))
     figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
     # 3 mV/us from 2 us: the last cycle (centre 11.75 us) is 29.25 mV off, the first 0.75 mV
     assert figures["vcl_v"] == pytest.approx(-2.40 - sign * 29.25e-3, abs=2e-4)
@@ -138,6 +182,54 @@ def test_load_reads_a_moving_rail_at_its_worst_cycle(tmp_path, sign):
 
 def test_load_needs_the_whole_window(tmp_path):
     from leirapump.raw import read_raw
-    write_raw(tmp_path / "load.raw", drifting_columns(0, stop=8e-6, points=8001))
+    write_raw(tmp_path / "load.raw", with_quarters(drifting_columns(0, stop=8e-6, points=8001)))
     with pytest.raises(ValueError):
         post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+
+
+@pytest.mark.parametrize("vx, sink", [((2.60, 2.55), (2e-4, 1e-4)), ((2.55, 2.60), (1e-4, 2e-4))])
+def test_load_charge_quarters_in_both_orders(tmp_path, vx, sink):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "load.raw", with_quarters(drifting_columns(0), vx=vx, sink=sink))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    # 10 us window: 20 transfers on each capacitor, give or take the window's edges
+    assert 38 <= figures["vcl_packets"] <= 40
+    assert figures["vx_end_min_v"] == pytest.approx(2.55, abs=1e-6)
+    assert figures["vx_end_max_v"] == pytest.approx(2.60, abs=1e-6)
+    # 0.2 mA over the 125 ns quarter
+    assert figures["sink_charge_max_pc"] == pytest.approx(25, rel=0.02)
+    assert figures["s2_above_vcore_v"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["vcore_fed_ua"] == pytest.approx(2, rel=0.02)
+
+
+def test_load_without_transfers_counts_none(tmp_path):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "load.raw", with_quarters(drifting_columns(0), transfers=False))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    assert figures["vcl_packets"] == 0
+    assert "vx_end_min_v" not in figures
+
+
+def test_load_without_the_sink_current_fails(tmp_path):
+    from leirapump.raw import read_raw
+    columns = with_quarters(drifting_columns(0))
+    del columns[post.SINK_CURRENT]
+    write_raw(tmp_path / "load.raw", columns)
+    with pytest.raises(KeyError):
+        post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+
+
+@pytest.mark.parametrize("s4_off, s6_off", [((0.25, 0.20), (-0.60, -0.50)), ((0.20, 0.25), (-0.50, -0.60))])
+def test_noload_off_drive_in_both_orders(tmp_path, s4_off, s6_off):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "noload.raw", with_off_drive(converter_columns(), s4_off, s6_off))
+    figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
+    assert figures["s4_off_vsg_v"] == pytest.approx(0.25, abs=2e-3)
+    assert figures["s6_off_vgs_v"] == pytest.approx(-0.50, abs=2e-3)
+
+
+def test_noload_without_a_closing_fails(tmp_path):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "noload.raw", with_off_drive(converter_columns(), closing=False))
+    with pytest.raises(ValueError):
+        post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)

@@ -11,6 +11,8 @@ VCL is regulated in the charge quarter before each VCL transfer: the flying capa
 plate is held at VB = VCI - VX by a push-pull VB driver, so the capacitor leaves the quarter
 charged to VX, which the error amplifier sets from the divider tap. VX never falls below a floor
 VX_min set on a replica of itself, and at light load a comparator on the tap skips VCL packets.
+Its trip sits 4.4 mV below the target at the tap while the demand is at the floor and 15.4 mV
+below it otherwise, so at full load no packet is skipped and the amplifier alone holds VCL.
 The amplifier's offset is trimmed at every start by a successive-approximation search in the
 calibration logic, which decides each trial with a preamplifier and latch on the amplifier's
 first stage.
@@ -34,7 +36,7 @@ first stage.
 | dsdo_stage | cells/dsdo_stage.spice, layout/power_stage.py | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS; drawn and extracted |
 | dsdo_wells | cells/dsdo_wells.spice | the stage's well junctions, which extraction does not give |
 | error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit unit-cell trim DAC, calibration preamplifier and StrongARM latch |
-| charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), demand from a replica of the amplifier's park level, VX floor servo, VB clamp, skip comparator on the tap |
+| charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), demand from a replica of the amplifier's park level, VX floor servo, VB clamp, skip comparator on the tap with its trip set by a floor flag on the demand |
 | vcl_divider | cells/vcl_divider.spice | 1.2 Mohm and 2.4 Mohm of res_high_po |
 | cal_logic | rtl/cal_logic.sv, cells/cal_logic.spice | start-up calibration, run through ngspice's d_cosim with Icarus and real 1.8 V buffers |
 | leira_pump | cells/leira_pump.spice | top level with the 100 pF and 300 pF MIM capacitors (the DDVDH one returned to VCI) and wire-load estimates |
@@ -70,6 +72,12 @@ Magic, the kit's KLayout deck and netgen; `make layout-png` renders doc/layout.p
 stores the converter's operating point at every corner, supply and VCL load in benches/op/
 (generated files, committed with leirapump/ops.py); the load and line-step benches start from
 them, so they must be remade after any change to a cell.
+
+Three targets run outside CI and their figures are recorded in doc/design_review.rst and
+doc/datasheet.md: `make review` (the whole converter in the design review's cases: disable and
+re-enable, load removed, DDVDH shorted, each supply first), `make blocks` (every block's own
+configuration in benches/blocks/, the inner loops' margins and the biases' start-up included)
+and `make loadstep` (the VCL load step from 5 to 50 uA and back at every corner).
 
 `make tables` sweeps ngspice into the on-resistance, gm/ID and inverter-delay tables under
 tables/ (generated files, committed with scripts/make_tables.py), and
