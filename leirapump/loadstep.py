@@ -5,14 +5,13 @@ SIGNOFF_* variables set. It resumes benches/loadstep.sp from the corner's stored
 as leirapump.resume does for the load bench, and prints "name = value" lines.
 """
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 from leirapump import measure, post
 from leirapump.ops import STEP_LOAD
 from leirapump.raw import read_raw
-from leirapump.resume import FAILURE, OP_FOLDER, ROOT, deck, op_name, trim_code
+from leirapump.resume import compile_logic, deck, op_name, run_deck, signoff_environment, stored_point
 
 BENCH = "loadstep"
 TARGET = post.VCL_TARGET
@@ -99,31 +98,15 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv:
         raise SystemExit("usage: python3 -m leirapump.loadstep")
-    try:
-        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "vcore")}
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    env = signoff_environment()
     if os.environ.get("SIGNOFF_IVCL"):
         raise SystemExit("the load step sets its own VCL loads; give it no ivcl")
     folder = Path(env["dir"])
-    op_file = OP_FOLDER / op_name(env["corner"], env["vdd"], STEP_LOAD)
-    if not op_file.is_file():
-        raise SystemExit(f"{op_file} is missing: python3 -m leirapump.ops --only {op_file.name} stores it")
-    code = trim_code(op_file.read_text(), env["vcore"])
-    print(f"stored operating point {op_file.name}, trim code {code}")
-
-    subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
-                    str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
+    op_file, code = stored_point(env, STEP_LOAD, f"python3 -m leirapump.ops --only {op_name(env['corner'], env['vdd'], STEP_LOAD)} stores it")
+    compile_logic(code, folder)
     # the deck sets its own loads, so it needs no ivcl
     (folder / "resume.sp").write_text(deck(BENCH, env["header"], env["netlist"], op_file, True))
-    done = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"ROOT": str(ROOT)})
-    (folder / "resume.log").write_text(done.stdout + done.stderr)
-    for line in (done.stdout + done.stderr).split("\n"):
-        if FAILURE.search(line):
-            print(line)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder / 'resume.log'}")
+    run_deck(folder, "resume.sp", "resume.log")
     raw = folder / f"{BENCH}.raw"
     if not raw.is_file():
         raise SystemExit(f"{raw} is missing: the deck did not write it")

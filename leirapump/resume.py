@@ -56,37 +56,56 @@ def deck(bench, header, netlist, op_file, ivcl_given):
     return "\n".join(lines) + "\n" + rest.rstrip() + "\n.end\n"
 
 
+def signoff_environment():
+    """The SIGNOFF_* variables that a command bench needs."""
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "vcore")}
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def stored_point(env, ivcl, hint="make ops stores it"):
+    """The stored operating point of the corner, supply and VCL load, and its trim code."""
+    op_file = OP_FOLDER / op_name(env["corner"], env["vdd"], ivcl)
+    if not op_file.is_file():
+        raise SystemExit(f"{op_file} is missing: {hint}")
+    code = trim_code(op_file.read_text(), env["vcore"])
+    print(f"stored operating point {op_file.name}, trim code {code}")
+    return op_file, code
+
+
+def compile_logic(code, folder):
+    """The calibration logic with its bench-side wrapper, resumed with the stored trim code."""
+    subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
+                    str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
+
+
+def run_deck(folder, deck_name, log_name, quiet=()):
+    """Run ngspice on a deck in folder and keep its output in log_name. Only the lines that tell
+    of a failure are printed, so that no value that ngspice prints is taken for a figure."""
+    # ngspice reads $ROOT in the included files from the environment
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"ROOT": str(ROOT)})
+    (folder / log_name).write_text(done.stdout + done.stderr)
+    for line in (done.stdout + done.stderr).split("\n"):
+        if FAILURE.search(line) and not any(text in line for text in quiet):
+            print(line)
+    if done.returncode != 0:
+        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder / log_name}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ("load", "linestep"):
         raise SystemExit("usage: python3 -m leirapump.resume {load,linestep}")
     bench = argv[0]
-    try:
-        env = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "vcore")}
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    env = signoff_environment()
     ivcl = os.environ.get("SIGNOFF_IVCL")
     folder = Path(env["dir"])
-    op_file = OP_FOLDER / op_name(env["corner"], env["vdd"], ivcl or DEFAULT_IVCL)
-    if not op_file.is_file():
-        raise SystemExit(f"{op_file} is missing: make ops stores it")
-    code = trim_code(op_file.read_text(), env["vcore"])
-    print(f"stored operating point {op_file.name}, trim code {code}")
-
-    subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
-                    str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
+    op_file, code = stored_point(env, ivcl or DEFAULT_IVCL)
+    compile_logic(code, folder)
     (folder / "resume.sp").write_text(deck(bench, env["header"], env["netlist"], op_file, ivcl is not None))
-    # ngspice reads $ROOT in the included files from the environment
-    done = subprocess.run(["ngspice", "-b", "resume.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"ROOT": str(ROOT)})
-    (folder / "resume.log").write_text(done.stdout + done.stderr)
-    # Only the lines that tell of a failure go on, so that no value that ngspice prints is taken
-    # for one of the bench's figures.
-    for line in (done.stdout + done.stderr).split("\n"):
-        if FAILURE.search(line):
-            print(line)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder / 'resume.log'}")
+    run_deck(folder, "resume.sp", "resume.log")
     return post.main([bench], folder)
 
 

@@ -1,7 +1,6 @@
 """Review runs of the whole converter: python3 -m leirapump.review {disable,unload,short,powerup}."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -291,13 +290,6 @@ STORED_LOAD = {"disable": "0", "unload": "50u", "short": "50u"}
 
 # RUNNER
 
-def environment():
-    try:
-        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "vcore")}
-    except KeyError as missing:
-        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
-
-
 def simulate(bench, folder, env, op_file=None, params=None):
     """Write the deck, run ngspice and return the path of the deck and of its raw file."""
     text = resume.deck(f"review/{bench}", env["header"], env["netlist"], op_file, True)
@@ -308,15 +300,7 @@ def simulate(bench, folder, env, op_file=None, params=None):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{bench}.sp"
     deck.write_text(text)
-    # ngspice reads $ROOT in the included files from the environment
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"ROOT": str(ROOT)})
-    (folder / f"{bench}.log").write_text(done.stdout + done.stderr)
-    for line in (done.stdout + done.stderr).split("\n"):
-        if resume.FAILURE.search(line) and "IKR too small" not in line:
-            print(line)
-    if done.returncode != 0:
-        raise SystemExit(f"ngspice exited with {done.returncode}; see {folder / deck.name}.log")
+    resume.run_deck(folder, deck.name, f"{bench}.log", quiet=("IKR too small",))
     raw = folder / f"{bench}.raw"
     if not raw.is_file():
         raise SystemExit(f"{raw} is missing: the deck did not write it")
@@ -377,7 +361,7 @@ def main(argv=None):
     bench = argv[0]
     if len(argv) == 3:
         return remeasure(bench, Path(argv[2]))
-    env = environment()
+    env = resume.signoff_environment()
     folder = Path(env["dir"])
 
     if bench == "powerup":
@@ -388,13 +372,8 @@ def main(argv=None):
         print(f"stress_v = {max(worst):.6g}")
         return 0
 
-    op_file = resume.OP_FOLDER / resume.op_name(env["corner"], env["vdd"], STORED_LOAD[bench])
-    if not op_file.is_file():
-        raise SystemExit(f"{op_file} is missing: make ops stores it")
-    code = resume.trim_code(op_file.read_text(), env["vcore"])
-    print(f"stored operating point {op_file.name}, trim code {code}")
-    subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
-                    str(ROOT / "benches" / "cal_logic_resume.sv"), str(ROOT / "rtl" / "cal_logic.sv")], check=True)
+    op_file, code = resume.stored_point(env, STORED_LOAD[bench])
+    resume.compile_logic(code, folder)
     deck, raw = simulate(bench, folder, env, op_file)
     figures_of(bench, deck, raw, env["netlist"])
     return 0

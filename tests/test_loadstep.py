@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from leirapump import loadstep, ops
+from leirapump import loadstep, ops, resume
 from leirapump.raw import read_raw
 from tests.test_stress import write_raw
 
@@ -155,7 +155,7 @@ def test_refuses_to_run_outside_signoff_or_without_its_point(tmp_path, monkeypat
     for name, value in (("DIR", tmp_path), ("HEADER", "h"), ("NETLIST", "n"), ("CORNER", "tt"),
                         ("VDD", "3.0"), ("VCORE", "1.8")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    monkeypatch.setattr(loadstep, "OP_FOLDER", tmp_path)
+    monkeypatch.setattr(resume, "OP_FOLDER", tmp_path)
     with pytest.raises(SystemExit, match="tt_vci3.00_vcl5ua.ic"):
         loadstep.main([])
     monkeypatch.setenv("SIGNOFF_IVCL", "50u")
