@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep layout drc lvs pex layout-png clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep crossings layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ BLOCK_CONFIGS := $(wildcard benches/blocks/*.toml)
 
 blocks: rtl layout
 	@status=0; for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench where the specification's ranges cross, outside CI.
+crossings: rtl layout
+	$(SIGNOFF) run benches/crossings.toml
 
 # VCL LOAD STEP
 # From the light-load stored points, at every corner, outside CI.
