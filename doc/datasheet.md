@@ -38,6 +38,17 @@ Full load is 100 uA from DDVDH and 50 uA from VCL (a resistor that draws 50 uA a
 bench supplies each input through a real source impedance (1 ohm on VCI and VCORE, 100 ohm on
 VREF, clk and en).
 
+## Regulation
+
+VCL is set in the charge quarter before each VCL transfer, where the VB driver holds the
+flying capacitor's bottom plate at VB = VCI - VX. The error amplifier sets the demand for VX
+from the divider tap, and VX never falls below a floor VX_min (2.51 to 2.53 V) set on a replica
+of the driver. A comparator on the tap skips a capacitor's VCL charge and transfer when VCL has
+run below its target. While the demand sits at the floor (light load) it trips 4.4 mV below the
+target at the tap, 13 mV on VCL; once the demand has left the floor it trips only 15.4 mV below,
+46 mV on VCL, so at full load no packet is skipped and the amplifier alone holds VCL, while a
+load step down still stops one packet past -2.445 V.
+
 ## Start-up sequence
 
 The calibration logic counts 8 MHz clock cycles from the enable:
