@@ -4,9 +4,11 @@ Design review
 The plan of leira-pump was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. Each finding below has its failing case, its
 severity, the fix that went into the plan, and the bench or test that covers it now. "Schematic"
-means the transistor netlist with estimated wire loads; nothing is extracted yet. Where a run
-is named, its figures are the ones that the last ``signoff run signoff/leira_pump.toml`` printed
-and that stand in ``signoff/pending`` when unmet.
+means the transistor netlist with estimated wire loads; in the converter's benches the power
+stage is extracted. Where a CI bench is named, its figures are the ones that the clean-clone CI
+run of commit fec85ee printed; the review runs (``make review``), the block benches (``make
+blocks``) and the load step (``make loadstep``) run outside CI, on the same cells unless a row
+names another commit. What is unmet stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -29,7 +31,7 @@ First review of the plan
        stage is reset before each trial and a preamplifier and latch read its residual (V2);
        the bit passes a two-flop synchroniser; 2 us a bit.
      - ``offset`` bench at every corner with the real search, the amplifier's real load and
-       no behavioural source: -0.12 to 0.40 mV, code 16 at every corner; 1.11 mV worst of 30
+       no behavioural source: -0.12 to 0.40 mV, code 16 at every corner; 1.16 mV worst of 30
        samples at tt. The start from the high rail is shown by ``amp_cal`` only, and the
        comparison with a slow trim sweep is not built yet (both listed).
    * - R2
@@ -38,9 +40,11 @@ First review of the plan
        VCI.
      - serious
      - Push-pull VB driver: NMOS follower plus an NMOS pull-down in the A domain, class AB.
-     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load: VCL -2.351 V and
-       -2.358 V. The per-quarter print of VX and sunk charge in the load bench is listed; the
-       block bench ``vbdrv_step`` sinks 32.6 pC at ss_hot with the plate 0.3 V high.
+     - ``load`` bench at ss_cold and ss_hot, 2.8 V and full load: VCL -2.401 V and
+       -2.402 V; the same runs print VX at the end of each VCL charge quarter (2.576 to 2.579 V
+       and 2.608 to 2.611 V at each corner's own supply) and the largest charge sunk by the
+       pull-down in a quarter (6.8 and 9.9 pC). The block bench ``vbdrv_step`` sinks 32.6 pC at
+       ss_hot with the plate 0.3 V high.
    * - R3
      - The coupling capacitors of S4 and S6 are empty at their first off edge, so their
        gates swing 6.6 V and 5.9 V against the plates at ff_hot.
@@ -48,8 +52,8 @@ First review of the plan
      - S4 and S6 are parked on while the pump or VCL is disabled, so their coupling
        capacitors hold VCI before the first off edge.
      - ``startup`` bench at every corner from all nodes at 0 V, ``stress_v`` over every
-       device of the IP for the whole run including the first transfers: 4.77 V at tt, 4.39 V
-       at ss_cold, 4.37 V at ss_hot, 5.15 V at ff_hot.
+       device of the IP for the whole run including the first transfers: 4.46 V at tt, 4.26 V
+       at ss_cold, 4.24 V at ss_hot, 4.70 V at ff_hot.
    * - R4
      - Either supply can feed the other through a well when one comes up first.
      - moderate
@@ -90,15 +94,17 @@ First review of the plan
      - moderate
      - P2 closes before N2 and opens after it.
      - Phase order in ``clock_phases`` at every corner (P2 to N2 1.4 ns and N2 off to P2 off
-       1.9 ns at ff_hot); the print of the inner node in the load bench is not built yet
-       (listed).
+       1.9 ns at ff_hot); the ``load`` bench prints the node's highest peak above VCORE (0.39 V
+       at ss_cold, 3.3 V and no load, at most 0.29 V elsewhere) and the largest cycle average of
+       current fed into VCORE, which is negative (VCORE draws 8.4 to 13.3 uA) in every run.
    * - O4
      - With a coupling ratio of 0.9, S4's outer gate stops 0.3 V short of DDVDH at ff_hot
        and the switch leaks.
      - moderate
      - k at least 0.95, or the off level clamped.
      - ``stage_drive`` block bench: S4 off at 0.23 to 0.28 V and S6 at -0.57 to -0.59 V of
-       gate-source voltage; the print in the converter's no-load bench is listed.
+       gate-source voltage; the ``noload`` bench at every corner, at the end of each off
+       interval: S4 0.014 to 0.024 V of source-gate voltage, S6 -0.32 to -0.81 V.
    * - B1
      - The VB sink planned as a PMOS follower has no gate drive at VB near 0.2 V.
      - serious
@@ -116,13 +122,14 @@ First review of the plan
      - The doubler draws its DDVDH load twice from VCI; efficiency is about 45 %.
      - moderate
      - Budget corrected; the stretch row stays unmet.
-     - ``load`` bench efficiency figure at tt: 58.1 % (stretch row, missed).
+     - ``load`` bench efficiency figure at tt and 3.0 V: 53.6 % (stretch row, missed); 60.1 % at
+       tt and 2.8 V.
    * - B4
      - An undervoltage detector at VCI - 1 V never releases at ss_cold with load.
      - serious
      - Trip near VCI/2 with hysteresis.
-     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0: DDVDH 5.315 V at the end
-       (both rails within 2 % only after 44.4 us, from the slow VCL loop, listed).
+     - ``startup`` bench at ss_cold, 2.8 V, both loads from t = 0: DDVDH 5.315 V at the end,
+       both rails within 2 % after 22.2 us.
    * - B5
      - Whole-converter transients at four corners and 30 samples exceed CI's 30 minutes.
      - moderate
@@ -166,17 +173,18 @@ Second review of the plan
      - ``park_sequence`` block bench at every corner: on disable with the rails up both
        switches stay off, each flying capacitor holds at most 3.29 V, S4 parks 3.1 to 3.6 us
        and S6 17 to 24 us into the rails' decay; a re-enable with the rails up does not park.
-       ``disable`` review run at ff_hot without load (en low for 5 us, cells of commit
-       261a8f4): stress 5.20 V and no parking with the rails up, but VCL went to -2.642 V at
-       the re-enable because the VB driver was held at ground until the release; the driver
-       now runs once VCORE is up (design notes), and the run on the new cells is listed.
+       ``disable`` review run at ff_hot without load (en low for 5 us): on the cells of commit
+       261a8f4 VCL went to -2.642 V at the re-enable because the VB driver was held at ground
+       until the release; with the driver running once VCORE is up (design notes) the same run
+       on commit fec85ee gives stress 4.98 V, no parking with the rails up, VCL no further than
+       -2.463 V, and both rails back within 2 % 16.1 us after en returns.
    * - S4
      - A 200 kHz crossover ignores the pump's own output pole near 140 kHz and its 250 ns of
        delay; an AC bench with frozen switches cannot see them.
      - serious
      - Crossover near 25 kHz; the ``amp_ac`` bench represents the stage by its average
        (pole and delay) at full load.
-     - ``amp_ac`` bench: 15.2 to 23.6 kHz, 78.9 to 83.3 deg at the four corners. The pump lag
+     - ``amp_ac`` bench: 16.0 to 24.9 kHz, 78.3 to 82.9 deg at the four corners. The pump lag
        measured from a transistor transient is not built yet (listed).
    * - S5
      - Nothing limits VB: with the load removed the amplifier drives VB up to about 2.2 V,
@@ -186,10 +194,10 @@ Second review of the plan
        the VB clamp moved above the regulation range (1.00 to 1.04 V).
      - ``vb_p2_off`` block bench at ff_hot: 0.013 V of off source-gate voltage with VB at
        1.0 V; ``vbdrv_step``: VB 0.87 V at VCI 3.4 V and the lowest demand, clamp 1.00 to
-       1.04 V. ``unload`` review run at ff_hot, 3.3 V (VCL load removed at t = 0, cells of
-       commit 261a8f4): the highest level that VB holds for 10 ns is 0.833 V and VCL's worst
-       cycle average -2.4387 V; VB spikes to 1.87 V for under 2 ns at switching edges
-       (listed).
+       1.04 V. ``unload`` review run at ff_hot, 3.3 V (VCL load removed at t = 0, commit
+       fec85ee): the highest level that VB holds for 10 ns is 0.842 V, VCL's worst cycle
+       average -2.447 V while it recovers from the load's removal (drift 25.6 mV over the
+       window), stress 4.70 V; VB spikes to 1.87 V for under 2 ns at switching edges (listed).
 
 Third review: the revision after the first whole-converter run
 ---------------------------------------------------------------
@@ -255,7 +263,9 @@ Third review: the revision after the first whole-converter run
      - moderate
      - Those two keep the whole search and run from zero; the load and line-step benches start
        from stored operating points; the clock generator has 188 transistors instead of 432.
-     - CI wall time and each bench's CPU time printed by ``.ci/run``.
+     - CI wall time and each bench's CPU time printed by ``.ci/run``: 3206 s (53 min) in the
+       clean-clone run of commit fec85ee, over the 30-minute aim; the load bench takes 143 CPU
+       minutes of it.
 
 Fourth review: skipping gated by the demand's floor
 ---------------------------------------------------
@@ -287,19 +297,22 @@ changed plan only. The plan proposed to block skipping above the floor with a fl
        corners), so the parked demand reads as the floor. VB is held only while VCORE is
        absent, so it is at its parked level before the release.
      - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
-       unloaded_vcl); ``disable`` review run at ff_hot (``make review``).
+       unloaded_vcl: 21.1 to 34.0 us, -2.428 to -2.432 V); ``disable`` review run at ff_hot
+       (``make review``): -2.463 V at the re-enable. Released from zero without load, VCL still
+       passes -2.472 V for about 2 us, from the tap's lag (listed).
    * - W2
      - A load step from 50 to 5 uA with skipping blocked takes VCL to about -2.53 V for
        several microseconds.
      - moderate
      - The deep trip of W1 bounds it at one packet past -2.445 V.
-     - ``loadstep`` bench (listed where not yet run at every corner).
+     - ``loadstep`` bench at every corner (``make loadstep``): after the step down the cycle
+       average reaches -71.1 to -84.0 mV, past the project's 72 mV at tt and ff_hot (listed).
    * - W3
      - Near the hand-over load, or with the skip comparator's offset above the amplifier's
        set point, the two set points fight and VCL cycles by about 15 mV over several
        microseconds.
      - moderate
-     - No change: the trimmed amplifier offset is within 1.11 mV in 30 samples and the
+     - No change: the trimmed amplifier offset is within 1.16 mV in 30 samples and the
        shallow trip sits 4.4 mV below the target at the tap, so the trip stays below the
        amplifier's set point unless the comparator's own offset exceeds about 3 mV.
      - ``make sweep-load`` (not built yet, listed).

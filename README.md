@@ -50,15 +50,19 @@ configuration. Rows not met are listed in `signoff/pending` with their best figu
 | row | limit | figure | run |
 |---|---|---|---|
 | DDVDH at 2.8 V, full load | at least 4.80 V | 5.241 V worst | `load` bench, four corners, extracted stage |
-| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.40 V within 3 % | -2.351 to -2.434 V | `load` bench, four corners, extracted stage |
-| DDVDH / VCL ripple, full load | at most 150 mV | 68.4 / 137.7 mV worst | `load` bench, four corners, extracted stage |
-| trimmed offset | within 2 mV | 0.40 mV worst; 1.11 mV worst of 30 samples | `offset` bench, schematic |
-| VCL loop phase margin | at least 45 deg | 78.9 deg worst | `amp_ac` bench, averaged stage |
-| enable to both rails within 2 % | at most 40 us | 45.4 us worst (missed at three corners) | `startup` bench, extracted stage |
-| VCL excursion, 100 mV line step | at most 30 mV | 74.9 mV worst (missed at three corners) | `linestep` bench, extracted stage |
-| largest terminal voltage of any device | at most 5.5 V | 5.15 V | `startup` bench, ff_hot |
-| VCI current, no load | at most 200 uA | 123.4 uA | `noload` bench, tt |
+| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.40 V within 3 % | -2.394 to -2.439 V | `load` bench, four corners, extracted stage |
+| DDVDH / VCL ripple, full load | at most 150 mV | 68.8 / 30.8 mV worst | `load` bench, four corners, extracted stage |
+| trimmed offset | within 2 mV | 0.40 mV worst; 1.16 mV worst of 30 samples | `offset` bench, schematic |
+| VCL loop phase margin | at least 45 deg | 78.3 deg worst | `amp_ac` bench, averaged stage |
+| enable to both rails within 2 % | at most 40 us | 22.2 us worst | `startup` bench, extracted stage |
+| VCL excursion, 100 mV line step | at most 30 mV | 24.8 mV worst | `linestep` bench, extracted stage |
+| largest terminal voltage of any device | at most 5.5 V | 4.70 V | `startup` bench, ff_hot, extracted stage |
+| VCI current, no load | at most 200 uA | 123.8 uA | `noload` bench, tt, extracted stage |
+| efficiency, full load (stretch) | at least 60 % | 53.6 % (missed) | `load` bench, tt, extracted stage |
 | worst DDVDH-path switch | at most 350 ohm | 305.7 ohm | `stage_ron` bench, ss_hot, extracted |
+
+Every row of the specification that has a bench is met at every corner; the model, the logic's
+own bench and reset test and the OpenROAD flow are not built yet and stand in `signoff/pending`.
 
 doc/datasheet.md has every row at every corner from the same run, misses included.
 

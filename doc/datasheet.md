@@ -7,9 +7,10 @@ every passive is the kit's MIM capacitor or high-resistance poly.
 
 The power stage (the switch stacks of both capacitors and the DDVDH pre-charge device) is drawn
 and simulated extracted (capacitance only); everything else is schematic with estimated wire
-loads. Every figure below names its bench and comes from one `signoff run` of the configurations
-in signoff/ (the CI run recorded in the closing rows of this page). Figures that miss their limit
-are marked and stand in `signoff/pending`.
+loads. Every figure below names its bench. Those of the converter and the power stage come from
+one CI run (`bash .ci/run` in a clean clone of commit fec85ee, `signoff run` on both
+configurations in signoff/); those of the inner loops come from `make blocks` on the same cells.
+Figures that miss their limit are marked and stand in `signoff/pending`.
 
 ## Pins
 
@@ -72,40 +73,50 @@ lowest, VCL the one farthest from -2.40 V); ripple is the peak to peak over the 
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DDVDH at VCI 2.8 V, full load | at least 4.80 V | 5.281 V | 5.313 V | 5.285 V | 5.241 V |
-| VCL, VCI 2.8 V, no load | -2.472 to -2.328 V | -2.432 V | -2.434 V | -2.434 V | -2.433 V |
-| VCL, VCI 2.8 V, 50 uA | -2.472 to -2.328 V | -2.427 V | -2.351 V | -2.358 V | -2.398 V |
-| VCL, VCI 3.3 V, no load | -2.472 to -2.328 V | -2.434 V | -2.432 V | -2.433 V | -2.428 V |
-| VCL, VCI 3.3 V, 50 uA | -2.472 to -2.328 V | -2.357 V | -2.363 V | -2.402 V | -2.401 V |
-| VCL drift over the window, full load at the corner's VCI | printed | 17.3 mV | 4.1 mV | -59.3 mV | -1.0 mV |
-| DDVDH ripple, full load | at most 150 mV | 60.4 mV | 52.5 mV | 51.4 mV | 68.4 mV |
-| VCL ripple, full load | at most 150 mV | 110.2 mV | 137.7 mV | 99.9 mV | 30.9 mV |
-| efficiency, full load (stretch) | at least 60 % | 58.1 % (missed) | | | |
+| DDVDH at VCI 2.8 V, full load | at least 4.80 V | 5.281 V | 5.313 V | 5.283 V | 5.241 V |
+| VCL, VCI 2.8 V, no load | -2.472 to -2.328 V | -2.432 V | -2.439 V | -2.430 V | -2.433 V |
+| VCL, VCI 2.8 V, 50 uA | -2.472 to -2.328 V | -2.402 V | -2.401 V | -2.402 V | -2.398 V |
+| VCL, VCI 3.3 V, no load | -2.472 to -2.328 V | -2.433 V | -2.434 V | -2.432 V | -2.428 V |
+| VCL, VCI 3.3 V, 50 uA | -2.472 to -2.328 V | -2.395 V | -2.394 V | -2.402 V | -2.402 V |
+| VCL drift over the window, full load at the corner's VCI | printed | 0.0 mV | 1.2 mV | -2.1 mV | -0.7 mV |
+| DDVDH ripple, full load | at most 150 mV | 60.2 mV | 52.4 mV | 50.5 mV | 68.8 mV |
+| VCL ripple, full load | at most 150 mV | 26.7 mV | 24.0 mV | 25.5 mV | 30.8 mV |
+| efficiency, full load (stretch) | at least 60 % | 53.6 % (missed) | | | |
+| VX at the end of each VCL charge quarter, full load at the corner's VCI | printed | 2.600 to 2.604 V | 2.576 to 2.579 V | 2.608 to 2.611 V | 2.636 to 2.639 V |
+| largest charge sunk by the VB pull-down in a quarter, VCI 2.8 V, full load | printed | 11.4 pC | 6.8 pC | 9.9 pC | 16.0 pC |
+| highest peak of S2's inner node above VCORE, any supply and load | printed | 0.17 V | 0.39 V | 0.29 V | -0.04 V |
+| largest cycle average of current fed into VCORE | printed | -9.8 uA | -8.4 uA | -9.2 uA | -11.7 uA |
 
-At no load VCL rests 29 to 34 mV beyond -2.40 V, where floor packets and skipping balance. At
-full load the loop has not fully settled in every run (the drift above): the VCL ripple of 100 to
-140 mV at the slow corners is that slow swing of the loop, not the packet ripple (about 25 mV at
-no load).
+At no load VCL rests 28 to 39 mV beyond -2.40 V, where floor packets and skipping balance. At
+full load every VCL packet is delivered (40 in each 10 us window) and the amplifier alone holds
+VCL. The current into VCORE is negative in every run, so S2's inner node, which rises up to
+0.39 V above VCORE at 3.3 V and no load, feeds nothing into it. The efficiency row is read at tt
+and 3.0 V; at 2.8 V the same corner gives 60.1 %.
 
 ## Whole converter (from zero, extracted stage)
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| enable to both rails within 2 % | at most 40 us | 45.4 us (missed) | 44.4 us (missed) | 45.2 us (missed) | 20.1 us | `startup` |
-| DDVDH at the end of start-up | at least 4.80 V | 5.685 V | 5.315 V | 5.289 V | 6.244 V | `startup` |
-| VCL at the end of start-up | -2.472 to -2.328 V | -2.397 V | -2.398 V | -2.393 V | -2.399 V | `startup` |
-| largest voltage between two terminals of any device | at most 5.5 V | 4.77 V | 4.39 V | 4.37 V | 5.15 V | `startup` |
-| VCL excursion, 100 mV VCI step in 1 us | at most 30 mV | 63.0 mV (missed) | 70.8 mV (missed) | 74.9 mV (missed) | 17.3 mV | `linestep` |
-| VCI current, no load, 3.0 V | at most 200 uA | 123.4 uA | 103.9 uA | 107.3 uA | 161.4 uA | `noload` |
-| unloaded start-up, enable to both rails within 2 % | at most 40 us | 22.2 us | 22.6 us | 19.5 us | 20.1 us | `noload` |
-| VCL after an unloaded start-up | -2.472 to -2.328 V | -2.429 V | -2.435 V | -2.433 V | -2.428 V | `noload` |
+| enable to both rails within 2 % | at most 40 us | 19.9 us | 22.2 us | 21.2 us | 20.9 us | `startup` |
+| DDVDH at the end of start-up | at least 4.80 V | 5.685 V | 5.315 V | 5.288 V | 6.244 V | `startup` |
+| VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | -2.400 V | -2.400 V | -2.399 V | `startup` |
+| largest voltage between two terminals of any device | at most 5.5 V | 4.46 V | 4.26 V | 4.24 V | 4.70 V | `startup` |
+| VCL excursion, 100 mV VCI step in 1 us | at most 30 mV | 24.8 mV | 17.9 mV | 19.8 mV | 21.9 mV | `linestep` |
+| VCI current, no load, 3.0 V | at most 200 uA | 123.8 uA | 97.9 uA | 104.7 uA | 161.7 uA | `noload` |
+| unloaded start-up, enable to both rails within 2 % | at most 40 us | 22.4 us | 34.0 us | 23.5 us | 21.1 us | `noload` |
+| VCL after an unloaded start-up | -2.472 to -2.328 V | -2.430 V | -2.430 V | -2.432 V | -2.428 V | `noload` |
+| S4 off source-gate voltage, no load | printed | 0.019 V | 0.015 V | 0.014 V | 0.024 V | `noload` |
+| S6 off gate-source voltage, no load | printed | -0.524 V | -0.328 V | -0.324 V | -0.813 V | `noload` |
 | DDVDH, start-up and full load | at least 4.80 V | 5.685 V | | | | `typ` |
-| VCL, start-up and full load | -2.472 to -2.328 V | -2.361 V | | | | `typ` |
+| VCL, start-up and full load | -2.472 to -2.328 V | -2.399 V | | | | `typ` |
 
-The no-load current is limited at tt only; the other corners are printed. The `typ` run's VCL
-still drifts by 33 mV over its last 10 us. The stress figure counts every transistor, MIM capacitor and poly resistor of the IP over the
-whole start-up run, first transfers included; the worst pair at every corner is a body against
-a gate inside the drawn stage.
+The no-load current is limited at tt only; the other corners are printed at their own supply.
+The `typ` run's VCL drifts by 0.8 mV over its last 10 us. The stress figure counts every
+transistor, MIM capacitor and poly resistor of the IP over the whole start-up run, first
+transfers included. The line-step excursion is read on the raw rail, ripple included; the
+cycle average moves by about 6 mV. Released without load, VCL passes -2.472 V for about 2 us
+(-2.48 V at tt) and comes back on the divider's current, which sets the unloaded start-up time
+at ss_cold (listed).
 
 ## Error amplifier
 
@@ -114,14 +125,39 @@ a gate inside the drawn stage.
 | offset after the trim search | within 2 mV | 0.31 mV | 0.29 mV | -0.12 mV | 0.40 mV | `offset` |
 | offset before the trim (mid code) | printed | 0.31 mV | 0.29 mV | -0.12 mV | 0.41 mV | `offset` |
 | code found | | 16 | 16 | 16 | 16 | `offset` |
-| offset after trim, 30 mismatch samples at tt | within 2 mV each | 1.11 mV worst, none outside | | | | `offset` |
-| VCL loop phase margin | at least 45 deg | 78.9 deg | 80.4 deg | 83.3 deg | 79.5 deg | `amp_ac` |
-| VCL loop crossover | | 23.5 kHz | 22.2 kHz | 15.2 kHz | 23.6 kHz | `amp_ac` |
+| offset after trim, 30 mismatch samples at tt | within 2 mV each | 1.16 mV worst, none outside | | | | `offset` |
+| VCL loop phase margin | at least 45 deg | 78.3 deg | 80.0 deg | 82.9 deg | 78.7 deg | `amp_ac` |
+| VCL loop crossover | | 24.6 kHz | 23.0 kHz | 16.0 kHz | 24.9 kHz | `amp_ac` |
 
 The `amp_ac` bench represents the switched stage by its average (VX inverted onto VCL through
 4.2 kohm into 300 pF after 250 ns) at full load, as its deck states. Untrimmed offsets in the 30
 samples run from about -12 to +13 mV. The offset bench reads the trimmed offset as the tap
 voltage at which the amplifier's output stops moving, from its slopes at +4 and -4 mV.
+
+## Inner loops and biases (`benches/blocks/loops.toml`, `make blocks`, schematic)
+
+Each loop is cut at a gate and its gain read by double injection with the loop's own load on
+both sides. The VB driver's paths cannot be cut within a charge quarter, so they are given as
+the time that a 100 pF flying capacitor arriving 0.15 V off its target takes to come within 2 %.
+Start-up times run from the end of the supply ramps (VCI and VREF together over 1 us, over
+10 us, and VREF 10 us after VCI) to within 1 % of the final current; the worst of the three is
+shown. These benches run outside CI.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| error_amp bias loop, phase margin | at least 45 deg | 87.6 deg | 88.1 deg | 88.3 deg | 87.3 deg |
+| trim reference loop, phase margin | at least 45 deg | 59.2 deg | 59.1 deg | 68.4 deg | 62.3 deg |
+| charge_control bias loop, phase margin | at least 45 deg | 87.8 deg | 88.3 deg | 88.4 deg | 87.5 deg |
+| VX floor servo, phase margin | at least 45 deg | 63.1 deg | 61.4 deg | 66.0 deg | 65.3 deg |
+| VB sink path, settling | at most 125 ns | 155.8 ns (missed) | 143.4 ns (missed) | 117.9 ns | 131.9 ns (missed) |
+| VB source path, settling | at most 125 ns | 118.4 ns | 602.4 ns (missed) | 94.2 ns | 245.2 ns (missed) |
+| error_amp bias start | at most 5 us | 0.82 us | 1.56 us | 0.90 us | 0.36 us |
+| charge_control bias start | at most 5 us | 0.84 us | 1.59 us | 0.92 us | 0.37 us |
+| trim unit start | at most 5 us | 2.72 us | 4.38 us | 4.09 us | 2.58 us |
+| VX floor start | at most 10 us | 5.66 us | 7.07 us | 7.70 us | 5.23 us |
+
+Every bias starts from zero in each case. The VB paths' settling limit is the project's own
+(the 125 ns quarter); the misses stand in `signoff/pending`.
 
 ## Power stage (`signoff/power_stage.toml`, extracted)
 
@@ -137,9 +173,13 @@ capacitors (800 pF of MIM, about 0.4 mm2) are not drawn yet.
 
 ## Not met
 
-- Start-up takes 44 to 45 us at tt, ss_cold and ss_hot against 40 us, and a 100 mV line step
-  moves VCL by 63 to 75 mV at the same corners against 30 mV. Both come from the slow large-signal
-  response of the VCL loop; they stand in `signoff/pending`.
-- Efficiency at full load is 58.1 % at tt against the 60 % stretch goal.
+- Efficiency at full load is 53.6 % at tt and 3.0 V against the 60 % stretch goal.
+- The project's own load-step rows (make loadstep, outside CI) miss at tt, ss_hot and ff_hot:
+  the cycle-averaged excursion reaches +106.6 mV at ff_hot against 72 mV, because the demand
+  winds below its floor at light load.
+- The VB driver's sink and source paths settle in up to 156 and 602 ns against the project's
+  125 ns quarter (make blocks).
 - The real-number model, the logic's own bench, reset test and OpenROAD flow, and the drawn
   drivers and level shifters are not built yet.
+
+Each stands in `signoff/pending` with its reason.

@@ -248,10 +248,25 @@ estimated wire loads) or from the extracted power stage.
   left high by a load step down or an early release still stops one packet past -2.445 V.
   The flag turns at out 9 mV above the park level (VX 33 mV above the floor against 22 mV at
   park, DC sweep of the same block at tt).
-- Result on the schematic with the extracted stage at tt: `startup` 19.4 us (was 45.4 us) with
-  VCL ripple 23.8 mV and no skipped packet after the release; `linestep` 20.9 mV (was 63 mV),
-  of which the cycle average moves by 6 mV and the rest is ripple. The other corners are read
-  from the CI run.
+- Result on the schematic with the extracted stage, from the CI run after the fix: `startup`
+  19.9 to 22.2 us over the four corners (was 44.4 to 45.4 us at three of them); `linestep` 17.9
+  to 24.8 mV (was 63 to 75 mV), of which the cycle average moves by about 6 mV and the rest is
+  ripple; `load` at full load VCL -2.394 to -2.402 V with at most 6 mV of drift over the window
+  (was up to 59 mV), VCL ripple 24 to 31 mV (was up to 138 mV), and every VCL packet delivered.
+
+## VCL load step outside the 3 % band
+
+- Seen: `loadstep` (make loadstep, from the light-load stored points) after the floor flag:
+  cycle-averaged excursions of +78.3 and -73.8 mV at tt, +59.7 and -71.1 mV at ss_cold and
+  +106.6 and -84.0 mV at ff_hot against 72 mV; at ff_hot VCL took 9 us to come back after the
+  step down, and at ss_hot it was still outside 2 % 10 us after an edge, so that run gave no
+  figure.
+- Cause, from the figures only: at 5 uA the demand winds below the floor while skipping holds
+  VCL, and after the step up it must come back from there at the amplifier's slow rate (the
+  windup listed since the first build); after the step down the deep trip lets VCL run 46 mV
+  past its target before a packet is skipped, and the packets in flight add to that.
+- First attempt recorded here. The next is an anti-windup clamp of the amplifier's output at
+  the park level. The rows stand in `signoff/pending` for the runs outside CI.
 
 ## Floating node in the bootstrapped drivers
 
