@@ -63,7 +63,8 @@ First review of the plan
        0.02 uA on average and 0.11 uA over any clock period; the one that is up draws no more
        than its bias (VCI 26.9 and 34.3 uA, VCORE 0.39 and 0.58 uA); stress 5.15 V. Peaks of
        up to 14.8 uA last a few ns at the bench clock's edges, which the bench drives at the
-       VCORE level before VCORE is up.
+       VCORE level before VCORE is up. Repeated at ff_hot on commit fec85ee: 0.006 and
+       -0.020 uA on average into the supply that is down, VCI 34.0 uA alone, stress 4.91 V.
    * - R5
      - A shorted DDVDH puts 2 VCI across S4's outer gate.
      - moderate
@@ -74,7 +75,8 @@ First review of the plan
        at 1.3 to 1.6 V, above the trip). ``short`` review run at ff_hot (100 ohm from 2 to
        12 us, cells of commit 261a8f4): stress 5.01 V, but the pump is not stopped, because
        the pre-charge device holds DDVDH at 1.78 to 1.87 V, above the trip near 1.49 V; DDVDH
-       is back within 2 % 3.3 us after the release. Both misses are listed.
+       is back within 2 % 3.3 us after the release. Repeated on commit fec85ee with the same
+       result (DDVDH 1.78 V at its lowest, stress 5.01 V). Both misses are listed.
    * - O1
      - Same case as B1: a PMOS follower cannot sink at VB near 0.2 V.
      - serious

@@ -159,6 +159,27 @@ shown. These benches run outside CI.
 Every bias starts from zero in each case. The VB paths' settling limit is the project's own
 (the 125 ns quarter); the misses stand in `signoff/pending`.
 
+## Crossings of the ranges (`benches/crossings.toml`, `make crossings`, schematic)
+
+Each block's shortest bench at the crossings that the four corners leave out: slow and cold at
+3.3 V (VCORE 1.95 V), fast and hot at 2.8 V (VCORE 1.6 V), and the passives against the
+transistors at 27 C (ss with resistors and capacitors low, ff with them high). Every bench ran
+and worked at every crossing; the clock generator's bench is not in this set, because its deck
+has no VCI supply and the crossings configuration needs one.
+
+| figure | ss_cold_high | ff_hot_low | ss_passives_low | ff_passives_high | bench |
+|---|---|---|---|---|---|
+| calibration decisions right (of 6) | 6 | 6 | 6 | 6 | `amp_cal` |
+| trim range, smallest and largest step | 23.2 mV, 1.48 to 1.63 mV over the four | | | | `amp_dac` |
+| skip trip at the floor / above it | -4.34 / -15.48 mV | -4.47 / -15.76 mV | -4.71 / -15.65 mV | -4.29 / -15.40 mV | `skip_threshold` |
+| VX_min; parked demand and flag above it | 2.519 V; 6.0, 29.9 mV | 2.523 V; 4.4, 21.3 mV | 2.512 V; 4.1, 24.1 mV | 2.531 V; 0.6, 26.4 mV | `vb_park` |
+| flying capacitor off VB at the end of a sink / source quarter | -10.4 / 14.6 mV | 1.6 / -4.4 mV | -1.6 / 8.0 mV | -16.6 / 1.4 mV | `vbdrv_step` |
+| largest stress of S4 in the drivers and stage | 4.48 V | 3.84 V | 3.69 V | 4.54 V | `stage_drive` |
+| VX floor start, worst of the three ramps | 6.63 us | 5.53 us | 4.30 us | 7.43 us | `bias_start` |
+
+At ff_passives_high the floor sits at 2.531 V, so the VX of 2.55 V at which `vbdrv_step` reads
+the skip trip is below the flag's threshold and the trip read there is the shallow one.
+
 ## Power stage (`signoff/power_stage.toml`, extracted)
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
