@@ -57,8 +57,8 @@ xservo_comp floor_drive vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3 pF, servo c
 * CONTROL CURRENT
 * park_ref is a replica of the error amplifier's gain device at its park density, so the demand
 * starts where out rests before the VCL release at every corner. At out = park_ref the pair
-* splits the tail 1:7 by size alone and the offset stack takes back most of the reference side,
-* which leaves VX 20 to 30 mV above the floor. Above that the degeneration sets dVX/dout near
+* splits the tail 1:7 by size alone and the offset stack takes back nearly all of the reference
+* side, which leaves VX within 7 mV of the floor. Above that the degeneration sets dVX/dout near
 * 1.3 as a ratio to res_target. Below the edge demand_drain rests at ground and needs about a
 * microsecond to come back once out rises.
 xpark_feed park_feed bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA
@@ -159,9 +159,9 @@ xfollower vci follower_gate vb vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=1 
 * failed operating points.
 
 * SKIP COMPARATOR
-* The resistor in the tap-side source puts the trip near -4 mV, a ratio of res_high_po, so it
-* holds over temperature, while the demand sits at the floor. The cascodes keep every internal swing off the tap, which a 0.2 pF
-* route would otherwise pass on to the amplifier input. Every node ahead of skip_out sits on a
+* While the demand sits at the floor, the resistor in the tap-side source puts the trip near
+* -4 mV, a ratio of res_high_po, so it holds over temperature. The cascodes keep every internal
+* swing off the tap, which a 0.2 pF route would otherwise pass on to the amplifier input. Every node ahead of skip_out sits on a
 * diode load and moves by well under a volt, so a deep overdrive leaves nothing slow behind.
 xskip_tail skip_tail bias_p vci vci sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1.5 uA, the input gm sets the small-overdrive delay
 xres_skip_offset skip_deep skip_tap_source vss sky130_fd_pr__res_high_po w=0.35 l=4 ; about 4.4 kohm, with skip_shallow 3.7 mV at 0.75 uA
@@ -208,8 +208,9 @@ xskip_out_p skip_req skip_high vcore vcore sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.
 xskip_out_n skip_req skip_high vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, driven from VCI
 
 * FLOOR FLAG
-* floor_flag is high, and the skip trip shallow, while the demand is below about 45 nA, above
-* the 25 to 35 nA left at the park level. Above it a skip needs VCL 45 mV below target. With the
+* floor_flag is high, and the skip trip shallow, while the demand is below about 27 nA, VX
+* about 25 mV above the floor; the parked demand sits within 7 mV of it. Above the threshold a
+* skip needs VCL 46 mV below target. With the
 * shallow trip at full load, a skipped cycle lifts VCL by about 80 mV, the tap then averages
 * above zero while the skip comparator holds VCL, and the amplifier raises VX instead of
 * taking the rail back.
