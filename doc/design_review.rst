@@ -63,8 +63,9 @@ First review of the plan
        0.02 uA on average and 0.11 uA over any clock period; the one that is up draws no more
        than its bias (VCI 26.9 and 34.3 uA, VCORE 0.39 and 0.58 uA); stress 5.15 V. Peaks of
        up to 14.8 uA last a few ns at the bench clock's edges, which the bench drives at the
-       VCORE level before VCORE is up. Repeated at ff_hot on commit fec85ee: 0.006 and
-       -0.020 uA on average into the supply that is down, VCI 34.0 uA alone, stress 4.91 V.
+       VCORE level before VCORE is up. Repeated on commit fec85ee: into the supply that is
+       down 0.006 and -0.020 uA on average at ff_hot, 0.021 and -0.007 uA at ss_cold; VCI alone
+       34.0 and 26.7 uA; stress 4.91 and 4.19 V.
    * - R5
      - A shorted DDVDH puts 2 VCI across S4's outer gate.
      - moderate
