@@ -65,7 +65,7 @@ First review of the plan
        up to 14.8 uA last a few ns at the bench clock's edges, which the bench drives at the
        VCORE level before VCORE is up. Repeated on commit fec85ee: into the supply that is
        down 0.006 and -0.020 uA on average at ff_hot, 0.021 and -0.007 uA at ss_cold; VCI alone
-       34.0 and 26.7 uA; stress 4.91 and 4.19 V.
+       34.0 and 26.7 uA; stress 4.91 and 4.36 V.
    * - R5
      - A shorted DDVDH puts 2 VCI across S4's outer gate.
      - moderate
