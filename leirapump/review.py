@@ -144,27 +144,23 @@ def extreme(time, value, start, stop, lowest=True):
 
 # BENCH FIGURES
 
-def column(columns, name):
-    return post.vector(columns, name)
-
-
 def difference(first, second):
     return [a - b for a, b in zip(first, second)]
 
 
 def rail_means(columns, start, stop):
-    time = column(columns, "time")
-    return {rail: measure.mean(time, column(columns, rail), start, stop) for rail in ("ddvdh", "vcl")}
+    time = post.vector(columns, "time")
+    return {rail: measure.mean(time, post.vector(columns, rail), start, stop) for rail in ("ddvdh", "vcl")}
 
 
 def disable(columns):
-    time, vci = column(columns, "time"), column(columns, "vci")
-    off, on = low_window(time, above_half(column(columns, "en"), max(column(columns, "en"))))
+    time, vci = post.vector(columns, "time"), post.vector(columns, "vci")
+    off, on = low_window(time, above_half(post.vector(columns, "en"), max(post.vector(columns, "en"))))
     if off - BEFORE < time[0]:
         raise ValueError("no steady state ahead of the disable")
     before = rail_means(columns, off - BEFORE, off)
     final = rail_means(columns, time[-1] - post.WINDOW, time[-1])
-    ddvdh, vcl = column(columns, "ddvdh"), column(columns, "vcl")
+    ddvdh, vcl = post.vector(columns, "ddvdh"), post.vector(columns, "vcl")
     figures = {"ddvdh_before_v": before["ddvdh"], "vcl_before_v": before["vcl"],
                "ddvdh_off_min_v": extreme(time, ddvdh, off, on), "vcl_off_max_v": extreme(time, vcl, off, on, lowest=False),
                "ddvdh_after_max_v": extreme(time, ddvdh, on, time[-1], lowest=False),
@@ -181,8 +177,8 @@ def disable(columns):
     else:
         figures["back_us"] = 1e6 * back
 
-    s4_parked = [not f for f in above_half(column(columns, "xdut.xdrv.s4_enable"), vci)]
-    s6_parked = above_half(column(columns, "xdut.xdrv.s6_hold"), vci)
+    s4_parked = [not f for f in above_half(post.vector(columns, "xdut.xdrv.s4_enable"), vci)]
+    s6_parked = above_half(post.vector(columns, "xdut.xdrv.s6_hold"), vci)
     s4_time, s4_over = while_set(time, s4_parked, difference(ddvdh, vci))
     s6_time, s6_vcl = while_set(time, s6_parked, vcl)
     figures["s4_park_us"] = 1e6 * s4_time
@@ -199,23 +195,23 @@ def disable(columns):
 
 
 def unload(columns):
-    time = column(columns, "time")
+    time = post.vector(columns, "time")
     rails = post.settled_rails(columns)
-    vb = column(columns, "xdut.vb")
+    vb = post.vector(columns, "xdut.vb")
     figures = {"vb_max_v": max(vb), "vb_held_max_v": held_peak(time, vb, VB_HOLD),
                "vb_above_ns": 1e9 * longest_above(time, vb, VB_OFF_LEVEL)}
     figures.update((name, rails[name]) for name in ("vcl_v", "vcl_drift_mv", "vcl_ripple_mv", "ddvdh_v"))
-    figures["vcl_end_v"] = measure.mean(time, column(columns, "vcl"), time[-1] - post.WINDOW, time[-1])
+    figures["vcl_end_v"] = measure.mean(time, post.vector(columns, "vcl"), time[-1] - post.WINDOW, time[-1])
     return figures, []
 
 
 def short(columns):
-    time, vci, ddvdh = column(columns, "time"), column(columns, "vci"), column(columns, "ddvdh")
-    start, stop = pulse(time, above_half(column(columns, "fault"), 1.0))
+    time, vci, ddvdh = post.vector(columns, "time"), post.vector(columns, "vci"), post.vector(columns, "ddvdh")
+    start, stop = pulse(time, above_half(post.vector(columns, "fault"), 1.0))
     if start - BEFORE < time[0]:
         raise ValueError("no steady state ahead of the short")
     before = measure.mean(time, ddvdh, start - BEFORE, start)
-    ok = above_half(column(columns, "xdut.xdrv.ddvdh_ok"), vci)
+    ok = above_half(post.vector(columns, "xdut.xdrv.ddvdh_ok"), vci)
     if not all(ok[k] for k, t in enumerate(time) if t < start):
         raise ValueError("the undervoltage detector is tripped before the short")
     figures = {"ddvdh_before_v": before, "ddvdh_short_min_v": extreme(time, ddvdh, start, stop),
@@ -247,8 +243,8 @@ def short(columns):
 
 def one_supply_window(columns):
     """From 1 us after the first supply is up to just ahead of the second's ramp."""
-    time = column(columns, "time")
-    ramps = [ramp(time, column(columns, source), max(column(columns, source))) for source in ("vci_src", "vcore_src")]
+    time = post.vector(columns, "time")
+    ramps = [ramp(time, post.vector(columns, source), max(post.vector(columns, source))) for source in ("vci_src", "vcore_src")]
     first_up = min(end for _, end in ramps)
     second_start = max(begin for begin, _ in ramps)
     start, stop = first_up + ONE_SUPPLY_DELAY, second_start - ONE_SUPPLY_GUARD
@@ -259,18 +255,18 @@ def one_supply_window(columns):
 
 def both_supplies_window(columns):
     """From 0.5 us after the second supply is up to the pump's enable: the bias of both supplies."""
-    time = column(columns, "time")
-    second_up = max(ramp(time, column(columns, source), max(column(columns, source)))[1]
+    time = post.vector(columns, "time")
+    second_up = max(ramp(time, post.vector(columns, source), max(post.vector(columns, source)))[1]
                     for source in ("vci_src", "vcore_src"))
     start = second_up + BOTH_SUPPLIES_DELAY
-    pump = first_level(time, above_half(column(columns, "xdut.pump_en"), column(columns, "vcore_src")), True, start)
+    pump = first_level(time, above_half(post.vector(columns, "xdut.pump_en"), post.vector(columns, "vcore_src")), True, start)
     if pump is None or pump <= start:
         raise ValueError("no time with both supplies up ahead of the pump's enable")
     return start, pump
 
 
 def powerup(columns):
-    time = column(columns, "time")
+    time = post.vector(columns, "time")
     start, stop = one_supply_window(columns)
     both_start, both_stop = both_supplies_window(columns)
     figures = {"window_start_us": 1e6 * start, "window_stop_us": 1e6 * stop, "pump_en_us": 1e6 * both_stop}
@@ -313,7 +309,7 @@ def read_run(deck, raw):
     if stop is None:
         raise ValueError(f"{deck} has no tran line")
     columns = read_raw(raw)
-    end = column(columns, "time")[-1]
+    end = post.vector(columns, "time")[-1]
     if end < resume.spice_number(stop[1]) - 1e-9:
         raise ValueError(f"the run stopped at {end * 1e6:.3f} us, short of {stop[1]}")
     return columns
