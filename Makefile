@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
+GATE_CELLS := $(wildcard cells/gate_*.spice)
 
 .PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep crossings layout drc lvs pex layout-png clean
 
@@ -39,8 +40,8 @@ benches/stress_save.inc: benches/converter.inc $(CELLS) leirapump/stress.py
 	$(PYTHON) -m leirapump.stress --save benches/converter.inc $(CELLS) > $@.tmp
 	mv $@.tmp $@
 
-benches/blocks/park_save.inc: benches/blocks/park_sequence.sp cells/dsdo_stage.spice cells/gate_drivers.spice leirapump/stress.py
-	$(PYTHON) -m leirapump.stress --save benches/blocks/park_sequence.sp cells/dsdo_stage.spice cells/gate_drivers.spice --blocks gate_drivers,dsdo_stage > $@.tmp
+benches/blocks/park_save.inc: benches/blocks/park_sequence.sp cells/dsdo_stage.spice $(GATE_CELLS) leirapump/stress.py
+	$(PYTHON) -m leirapump.stress --save benches/blocks/park_sequence.sp cells/dsdo_stage.spice $(GATE_CELLS) --blocks gate_drivers,dsdo_stage > $@.tmp
 	mv $@.tmp $@
 
 # STORED OPERATING POINTS

@@ -56,9 +56,9 @@ xhold_vcl_c vcl 0 sky130_fd_pr__cap_mim_m3_1 w=194 l=194
 xhold_vcl_d vcl 0 sky130_fd_pr__cap_mim_m3_1 w=194 l=194
 
 .control
-save ddvdh vcl vcore vci g_s4_1 g_s4_2 xdrivers.run xdrivers.ddvdh_ok xdrivers.ddvdh_high xdrivers.vcl_low
-save @m.xdrivers.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdrivers.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
+save ddvdh vcl vcore vci g_s4_1 g_s4_2 xdrivers.run xdrivers.xenables.ddvdh_ok xdrivers.xenables.ddvdh_high xdrivers.xenables.vcl_low
+save @m.xdrivers.xenables.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xenables.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdrivers.xenables.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdrivers.xenables.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 10n 176u uic
 let finish = time[length(time) - 1]
 if finish < 175.9u
@@ -74,12 +74,12 @@ if vcore_trip > 0
   echo "vcore_trip_v = $&vcore_trip"
 end
 let uv_fall = -1
-meas tran uv_fall find v(ddvdh) when v(xdrivers.ddvdh_ok)=$&vci_half fall=last
+meas tran uv_fall find v(ddvdh) when v(xdrivers.xenables.ddvdh_ok)=$&vci_half fall=last
 if uv_fall > 0
   echo "uv_fall_v = $&uv_fall"
 end
 let uv_rise = -1
-meas tran uv_rise find v(ddvdh) when v(xdrivers.ddvdh_ok)=$&vci_half rise=last
+meas tran uv_rise find v(ddvdh) when v(xdrivers.xenables.ddvdh_ok)=$&vci_half rise=last
 if uv_rise > 0
   echo "uv_rise_v = $&uv_rise"
 end
@@ -88,22 +88,22 @@ end
 * Each is given against its own reference: DDVDH less VCI, and VCL.
 let ddvdh_above = v(ddvdh) - v(vci)
 let park_ddvdh_rise = -1
-meas tran park_ddvdh_rise find ddvdh_above when v(xdrivers.ddvdh_high)=$&vci_half rise=last
+meas tran park_ddvdh_rise find ddvdh_above when v(xdrivers.xenables.ddvdh_high)=$&vci_half rise=last
 if park_ddvdh_rise > -1
   echo "park_ddvdh_rise_v = $&park_ddvdh_rise"
 end
 let park_ddvdh_fall = -1
-meas tran park_ddvdh_fall find ddvdh_above when v(xdrivers.ddvdh_high)=$&vci_half fall=last
+meas tran park_ddvdh_fall find ddvdh_above when v(xdrivers.xenables.ddvdh_high)=$&vci_half fall=last
 if park_ddvdh_fall > -1
   echo "park_ddvdh_fall_v = $&park_ddvdh_fall"
 end
 let park_vcl_fall = 1
-meas tran park_vcl_fall find v(vcl) when v(xdrivers.vcl_low)=$&vci_half rise=last
+meas tran park_vcl_fall find v(vcl) when v(xdrivers.xenables.vcl_low)=$&vci_half rise=last
 if park_vcl_fall < 1
   echo "park_vcl_fall_v = $&park_vcl_fall"
 end
 let park_vcl_rise = 1
-meas tran park_vcl_rise find v(vcl) when v(xdrivers.vcl_low)=$&vci_half fall=last
+meas tran park_vcl_rise find v(vcl) when v(xdrivers.xenables.vcl_low)=$&vci_half fall=last
 if park_vcl_rise < 1
   echo "park_vcl_rise_v = $&park_vcl_rise"
 end
@@ -111,9 +111,9 @@ end
 * PARKING CURRENTS
 * VCI feeds the shared bias and, while VCL is low, the VCL pull-up and read stage. DDVDH feeds
 * its own sense branch while it is up. Each is read with both rails up and both down.
-let bias = @m.xdrivers.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id]
-let vcl_branch = @m.xdrivers.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdrivers.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ddvdh_branch = @m.xdrivers.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
+let bias = @m.xdrivers.xenables.xpark_bias_p.msky130_fd_pr__pfet_g5v0d10v5[id]
+let vcl_branch = @m.xdrivers.xenables.xvcl_pull.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdrivers.xenables.xvcl_read.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ddvdh_branch = @m.xdrivers.xenables.xddvdh_sense.msky130_fd_pr__pfet_g5v0d10v5[id]
 meas tran bias_up find bias at=84u
 meas tran vcl_up find vcl_branch at=144u
 meas tran ddvdh_up find ddvdh_branch at=84u

@@ -32,7 +32,8 @@ first stage.
 | block | file | what it holds |
 |---|---|---|
 | clock_gen | cells/clock_gen.spice | divide-by-four, break-before-make gaps, in-quarter order, skip flop (188 transistors) |
-| gate_drivers | cells/gate_drivers.spice | core-to-VCI shifters, inverter-chain drivers, U and D bootstrapped domains (P2 restored to VB), parking of S4 and S6 each on its own rail, DDVDH undervoltage and VCORE-present detectors |
+| gate_drivers | cells/gate_drivers.spice, cells/gate_drivers_*.spice | one core-to-VCI shifter and one final driver for each switch as leaf cells: inverter-chain drivers, U and D bootstrapped domains (P2 restored to VB), parking inputs of S4 and S6 |
+| gate_enables | cells/gate_enables.spice | the drivers' enables and detectors: parking of S4 and S6 each on its own rail, DDVDH undervoltage and VCORE-present detectors |
 | dsdo_stage | cells/dsdo_stage.spice, layout/power_stage.py | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS; drawn and extracted |
 | dsdo_wells | cells/dsdo_wells.spice | the stage's well junctions, which extraction does not give |
 | error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit unit-cell trim DAC, calibration preamplifier and StrongARM latch |
