@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 GATE_CELLS := $(wildcard cells/gate_*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep crossings layout drc lvs pex layout-png clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep pumplag crossings layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -75,6 +75,11 @@ crossings: rtl layout
 # From the light-load stored points, at every corner, outside CI.
 loadstep: rtl layout
 	$(SIGNOFF) run benches/loadstep.toml
+
+# PUMP LAG
+# The pump's own lag from VB to VCL at every corner, from the full-load stored points, outside CI.
+pumplag: rtl layout
+	$(SIGNOFF) run benches/pumplag.toml
 
 # WHOLE CONVERTER AT TYPICAL
 typ: rtl

@@ -7,7 +7,7 @@ severity, the fix that went into the plan, and the bench or test that covers it 
 means the transistor netlist with estimated wire loads; in the converter's benches the power
 stage is extracted. Where a CI bench is named, its figures are the ones that the clean-clone CI
 run of commit fec85ee printed; the review runs (``make review``), the block benches (``make
-blocks``) and the load step (``make loadstep``) run outside CI, on the same cells unless a row
+blocks``), the load step (``make loadstep``) and the pump lag (``make pumplag``) run outside CI, on the same cells unless a row
 names another commit. What is unmet stands in ``signoff/pending``.
 
 First review of the plan
@@ -187,8 +187,13 @@ Second review of the plan
      - serious
      - Crossover near 25 kHz; the ``amp_ac`` bench represents the stage by its average
        (pole and delay) at full load.
-     - ``amp_ac`` bench: 16.0 to 24.9 kHz, 78.3 to 82.9 deg at the four corners. The pump lag
-       measured from a transistor transient is not built yet (listed).
+     - ``amp_ac`` bench: 16.0 to 24.9 kHz, 78.3 to 82.9 deg at the four corners.
+       ``pumplag`` (make pumplag, outside CI, schematic with the extracted stage, from each
+       corner's full-load stored point): the amplifier's output is held and stepped by 20 mV,
+       and the pump's transfer from VB to VCL at 25 kHz is read from the difference of a run
+       with the step and one without. Lag 8.5 deg at tt, 9.0 at ss_cold, 10.8 at ss_hot and
+       8.3 at ff_hot against the 12.6 deg that amp_ac's averaged stage has there (row
+       ``pump_lag``, 1.7 deg of margin at worst); gain 0.93 to 1.01 against the model's 0.90.
    * - S5
      - Nothing limits VB: with the load removed the amplifier drives VB up to about 2.2 V,
        P2v conducts with its gate at GND and forward-biases its n-well.
