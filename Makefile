@@ -16,12 +16,19 @@ build/rtl/cal_logic.vvp: rtl/cal_logic.sv
 	iverilog -g2012 -o $@ $<
 
 # LAYOUT
-# The drawn power stage. Magic draws the kit's devices at build time; gdstk places and wires them.
-layout: build/layout/dsdo_stage.gds
+# The drawn power stage and gate drivers. Magic draws the kit's devices at build time; gdstk places and wires them.
+DRIVERS := shifter and or up up_hold down_vb down_hold
+GDSTK := $(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+
+layout: build/layout/dsdo_stage.gds $(DRIVERS:%=build/layout/gate_drivers_%.gds)
 
 build/layout/dsdo_stage.gds: layout/power_stage.py layout/devices.tcl cells/dsdo_stage.spice
-	$(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(GDSTK)
 	$(PYTHON) layout/power_stage.py
+
+build/layout/gate_drivers_%.gds: cells/gate_drivers_%.spice layout/gate_drivers.py layout/power_stage.py layout/devices.tcl
+	$(GDSTK)
+	$(PYTHON) layout/gate_drivers.py gate_drivers_$*
 
 drc lvs pex: layout
 	$(SIGNOFF) run signoff/power_stage.toml --only $@

@@ -1,5 +1,6 @@
 # DEVICE CELLS
 # Each line of $DEVICE_LIST names a cell, its model, finger width, length, finger count and whether it is isolated.
+# A MIM capacitor's line gives its width and length in the same places.
 set folder $::env(DEVICE_FOLDER)
 set listing [open $::env(DEVICE_LIST)]
 set lines [split [string trim [read $listing]] "\n"]
@@ -12,8 +13,12 @@ set isolation 1.9
 proc draw {folder name model width length fingers isolated} {
     load $name
     box values 0 0 0 0
-    set parameters [dict merge [sky130::${model}_defaults] \
-        [dict create w $width l $length nf $fingers guard 1 topc 1 botc 0 full_metal 1]]
+    if {[string match *cap_mim* $model]} {
+        set parameters [dict merge [sky130::${model}_defaults] [dict create w $width l $length]]
+    } else {
+        set parameters [dict merge [sky130::${model}_defaults] \
+            [dict create w $width l $length nf $fingers guard 1 topc 1 botc 0 full_metal 1]]
+    }
     sky130::${model}_draw $parameters
 
     if {$isolated} {

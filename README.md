@@ -32,7 +32,7 @@ first stage.
 | block | file | what it holds |
 |---|---|---|
 | clock_gen | cells/clock_gen.spice | divide-by-four, break-before-make gaps, in-quarter order, skip flop (188 transistors) |
-| gate_drivers | cells/gate_drivers.spice, cells/gate_drivers_*.spice | one core-to-VCI shifter and one final driver for each switch as leaf cells: inverter-chain drivers, U and D bootstrapped domains (P2 restored to VB), parking inputs of S4 and S6 |
+| gate_drivers | cells/gate_drivers.spice, cells/gate_drivers_*.spice, layout/gate_drivers.py | one core-to-VCI shifter and one final driver for each switch as leaf cells: inverter-chain drivers, U and D bootstrapped domains (P2 restored to VB), parking inputs of S4 and S6; the seven leaf cells are drawn |
 | gate_enables | cells/gate_enables.spice | the drivers' enables and detectors: parking of S4 and S6 each on its own rail, DDVDH undervoltage and VCORE-present detectors |
 | dsdo_stage | cells/dsdo_stage.spice, layout/power_stage.py | S1 to S6 for both capacitors as two-device stacks, DDVDH pre-charge PMOS; drawn and extracted |
 | dsdo_wells | cells/dsdo_wells.spice | the stage's well junctions, which extraction does not give |
@@ -72,8 +72,8 @@ doc/datasheet.md has every row at every corner from the same run, misses include
     make typ     # the whole converter at tt: start-up, calibration, full load; prints both rails and their ripple
     make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
-`make layout drc lvs pex` draws the power stage (build/layout/dsdo_stage.gds) and checks it in
-Magic, the kit's KLayout deck and netgen; `make layout-png` renders doc/layout.png. `make ops`
+`make layout drc lvs pex` draws the power stage and the gate drivers' seven leaf cells
+(build/layout/*.gds) and checks them in Magic, the kit's KLayout deck and netgen; `make layout-png` renders doc/layout.png. `make ops`
 stores the converter's operating point at every corner, supply and VCL load in benches/op/
 (generated files, committed with leirapump/ops.py); the load and line-step benches start from
 them, so they must be remade after any change to a cell.
