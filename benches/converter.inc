@@ -34,3 +34,5 @@ rvcl 0 vcl_load {2.4/max(i_vcl, 1e-12)}
 * CONVERTER
 xdut vci vcore vref 0 clk en ddvdh vcl ready leira_pump
 .include $ROOT/cells/leira_pump.spice
+.include $ROOT/cells/gate_drivers.spice
+.include $ROOT/cells/gate_enables.spice

@@ -7,10 +7,10 @@
 xenables pump_en vcl_en run run_off s4_enable s4_hold vcl_run s6_hold vci vcore ddvdh vcl vss gate_enables
 
 * WELLS
-xdnw_n1_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 ; deep n-well of both clamps of the N1 driver
-xdnw_n1_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 ; deep n-well of both clamps of the N1 driver
-xdnw_s4_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 ; deep n-well of both clamps of the S4 driver
-xdnw_s4_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32 ; deep n-well of both clamps of the S4 driver
+xdnw_n1_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=82.1 perim=51.4 ; deep n-wells of both clamps of the N1 driver, as drawn
+xdnw_n1_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=82.1 perim=51.4 ; deep n-wells of both clamps of the N1 driver, as drawn
+xdnw_s4_1 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=82.1 perim=51.4 ; deep n-wells of both clamps of the S4 driver, as drawn
+xdnw_s4_2 vss vci sky130_fd_pr__model__parasitic__diode_ps2dn area=82.1 perim=51.4 ; deep n-wells of both clamps of the S4 driver, as drawn
 
 * CAPACITOR 1
 xshift_s1_1 s1_1 s1_on_1 s1_off_1 vci vcore vss gate_drivers_shifter

@@ -211,7 +211,7 @@ def short(columns):
     if start - BEFORE < time[0]:
         raise ValueError("no steady state ahead of the short")
     before = measure.mean(time, ddvdh, start - BEFORE, start)
-    ok = above_half(post.vector(columns, "xdut.xdrv.ddvdh_ok"), vci)
+    ok = above_half(post.vector(columns, "xdut.xdrv.xenables.ddvdh_ok"), vci)
     if not all(ok[k] for k, t in enumerate(time) if t < start):
         raise ValueError("the undervoltage detector is tripped before the short")
     figures = {"ddvdh_before_v": before, "ddvdh_short_min_v": extreme(time, ddvdh, start, stop),

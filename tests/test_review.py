@@ -184,7 +184,7 @@ def short_columns(trips=True):
         ddvdh.append(d)
         ok.append(0.0 if trips and start + 300 * NS <= t < stop + 1 * US else 3.3)
     return {"time": time, "v(fault)": [1.0 if start <= t < stop else 0.0 for t in time], "v(vci)": [3.3] * len(time),
-            "v(ddvdh)": ddvdh, "v(xdut.xdrv.ddvdh_ok)": ok}
+            "v(ddvdh)": ddvdh, "v(xdut.xdrv.xenables.ddvdh_ok)": ok}
 
 
 def test_short_figures():
@@ -209,7 +209,7 @@ def test_short_without_a_trip_or_a_recovery():
     figures, notes = review.short(columns)
     assert figures["ddvdh_back"] == 0 and "back_us" not in figures
     tripped_early = short_columns()
-    tripped_early["v(xdut.xdrv.ddvdh_ok)"][0] = 0.0
+    tripped_early["v(xdut.xdrv.xenables.ddvdh_ok)"][0] = 0.0
     with pytest.raises(ValueError):
         review.short(tripped_early)
 
