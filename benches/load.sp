@@ -8,6 +8,9 @@ leira-pump under load from its stored operating point: rails, ripple and efficie
 .save v(vcore) i(vvcore) v(xdut.c1p) v(xdut.c1n) v(xdut.c2p) v(xdut.c2n) v(xdut.s5_1) v(xdut.s5_2)
 .save v(xdut.p2v_1) v(xdut.p2v_2) v(xdut.xstage.s2_1) v(xdut.xstage.s2_2)
 .save @m.xdut.xcc.xsink.msky130_fd_pr__nfet_g5v0d10v5[id]
+.save i(v.xdut.vsense_stage) i(v.xdut.vsense_drivers) i(v.xdut.vsense_amp) i(v.xdut.vsense_control)
+.save i(v.xdut.vsense_stage_core) i(v.xdut.vsense_drivers_core) i(v.xdut.vsense_amp_core) i(v.xdut.vsense_control_core)
+.save i(v.xdut.vsense_clock) i(v.xdut.vsense_logic)
 .options num_threads=1 klu
 
 .control

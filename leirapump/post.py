@@ -19,6 +19,15 @@ NO_LOAD_WINDOW = 25e-6  # at least five skip periods
 SETTLE_BAND = 0.02   # both rails within 2 % of their final value
 STEP_SEARCH = 2e-6   # the VCI ramp at power-up is not the step
 SINK_CURRENT = "@m.xdut.xcc.xsink.msky130_fd_pr__nfet_g5v0d10v5[id]"
+SUM_TOLERANCE = 0.01  # block currents against the supply's own
+SUM_FLOOR = 1e-9      # A, for a supply whose total is near zero
+
+# SUPPLY SENSE SOURCES
+# In cells/leira_pump.spice. The stage's VCI current includes its wells and the DDVDH output
+# capacitor, which is returned to VCI.
+VCI_BLOCKS = {"stage": "vsense_stage", "drivers": "vsense_drivers", "amp": "vsense_amp", "control": "vsense_control"}
+VCORE_BLOCKS = {"stage": "vsense_stage_core", "drivers": "vsense_drivers_core", "amp": "vsense_amp_core",
+                "control": "vsense_control_core", "clock": "vsense_clock", "logic": "vsense_logic"}
 
 
 def vector(columns, *names):
@@ -82,7 +91,27 @@ def load(columns, run_dir):
     p_vcl = [-v * i for v, i in zip(vector(columns, "vcl"), branch(columns, "vmvcl"))]
     figures["efficiency_pct"] = 100 * measure.efficiency(time, [p_ddvdh, p_vcl], p_in, start, stop)
     figures.update(charge_quarters(columns, start, stop))
+    figures.update(block_currents(columns, start, stop))
     return figures, None
+
+
+def block_currents(columns, start, stop):
+    """Mean VCI and VCORE current of each block over [start, stop], from the sense sources, beside
+    each supply's total. A sum that misses its total by more than SUM_TOLERANCE means a block
+    draws from the supply past its sense source, and fails."""
+    time = vector(columns, "time")
+    figures = {}
+    for supply, source, blocks in (("vci", "vvci", VCI_BLOCKS), ("vcore", "vvcore", VCORE_BLOCKS)):
+        total = -measure.mean(time, branch(columns, source), start, stop)
+        parts = {block: measure.mean(time, branch(columns, f"v.xdut.{sense}"), start, stop) for block, sense in blocks.items()}
+        added = sum(parts.values())
+        if abs(added - total) > SUM_TOLERANCE * abs(total) + SUM_FLOOR:
+            raise ValueError(f"the {supply} block currents add up to {1e6 * added:.3f} uA against "
+                             f"a total of {1e6 * total:.3f} uA")
+        figures.update({f"i{supply}_{block}_ua": 1e6 * value for block, value in parts.items()})
+        figures[f"i{supply}_blocks_ua"] = 1e6 * added
+        figures[f"i{supply}_ua"] = 1e6 * total
+    return figures
 
 
 def charge_quarters(columns, start, stop):
@@ -158,15 +187,15 @@ def linestep(columns, run_dir):
 
 
 def noload(columns, run_dir):
-    """Unloaded start-up and the mean VCI current over the last 25 us, at least five skip periods."""
+    """Unloaded start-up, and the mean VCI and VCORE currents, each block's and the total, over the
+    last 25 us, at least five skip periods."""
     time = vector(columns, "time")
     figures = settled_rails(columns)
     start = enable_time(columns)
     finals = rails(columns)
     figures["time_us"] = 1e6 * max(measure.settling_time(time, vector(columns, rail), finals[f"{rail}_v"], SETTLE_BAND, start)
                                    for rail in ("ddvdh", "vcl"))
-    current = [-i for i in branch(columns, "vvci")]
-    figures["ivci_ua"] = 1e6 * measure.mean(time, current, time[-1] - NO_LOAD_WINDOW, time[-1])
+    figures.update(block_currents(columns, time[-1] - NO_LOAD_WINDOW, time[-1]))
     figures.update(off_drive(columns, time[-1] - NO_LOAD_WINDOW, time[-1]))
     return figures, None
 

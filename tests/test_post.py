@@ -20,6 +20,22 @@ xm a g b vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 """
 
 
+# SUPPLY SPLIT
+# Each block's share of the VCI and VCORE totals
+VCI_SHARES = {"stage": 0.84, "drivers": 0.12, "amp": 0.016, "control": 0.024}
+VCORE_SHARES = {"stage": 0.05, "drivers": 0.10, "amp": 0.025, "control": 0.075, "clock": 0.60, "logic": 0.15}
+
+
+def split_supplies(columns, vci_shares=VCI_SHARES, vcore_shares=VCORE_SHARES):
+    """Sense-source currents that share out the supplies' own, VCORE drawing 20 uA unless set."""
+    columns = dict(columns)
+    columns.setdefault("i(vvcore)", [-20e-6] * len(columns["time"]))
+    for source, shares, senses in (("i(vvci)", vci_shares, post.VCI_BLOCKS), ("i(vvcore)", vcore_shares, post.VCORE_BLOCKS)):
+        for block, share in shares.items():
+            columns[f"i(v.xdut.{senses[block]})"] = [-share * i for i in columns[source]]
+    return columns
+
+
 def converter_columns(points=4001, stop=40e-6):
     time = [stop * k / (points - 1) for k in range(points)]
     start = 5e-6
@@ -29,7 +45,7 @@ def converter_columns(points=4001, stop=40e-6):
 
     ddvdh = [v + 0.02 * math.sin(2 * math.pi * 2e6 * t) for v, t in zip(rise(5.2, 2e-6), time)]
     vcl = rise(-2.4, 3e-6)
-    return {
+    return split_supplies({
         "time": time,
         "v(en)": [1.8 if t >= start else 0.0 for t in time],
         "v(ddvdh)": ddvdh,
@@ -39,7 +55,7 @@ def converter_columns(points=4001, stop=40e-6):
         "i(vvci)": [-500e-6] * points,
         "i(vmddvdh)": [100e-6] * points,
         "i(vmvcl)": [50e-6] * points,
-    }
+    })
 
 
 def with_quarters(columns, vx=(2.60, 2.55), sink=(2e-4, 1e-4), transfers=True):
@@ -68,7 +84,7 @@ def with_quarters(columns, vx=(2.60, 2.55), sink=(2e-4, 1e-4), transfers=True):
     columns["v(xdut.xstage.s2_2)"] = [2.1 if abs(t - peak_at) < 5e-9 else 0.2 for t in time]
     # VCORE draws 1 uA except for one cycle in which 2 uA are fed into it
     columns["i(vvcore)"] = [2e-6 if peak_at <= t < peak_at + 500e-9 else -1e-6 for t in time]
-    return columns
+    return split_supplies(columns)
 
 
 def with_off_drive(columns, s4_off=(0.25, 0.20), s6_off=(-0.60, -0.50), closing=True):
@@ -157,7 +173,7 @@ def test_noload_current(tmp_path):
 def drifting_columns(drift_per_us, stop=12e-6, points=12001):
     time = [stop * k / (points - 1) for k in range(points)]
     ripple = [0.015 * math.sin(2 * math.pi * 4e6 * t) for t in time]
-    return {
+    return split_supplies({
         "time": time,
         "v(ddvdh)": [5.3 + r for r in ripple],
         "v(vcl)": [-2.40 - drift_per_us * 1e6 * (t - 2e-6) + r for t, r in zip(time, ripple)],
@@ -165,7 +181,7 @@ def drifting_columns(drift_per_us, stop=12e-6, points=12001):
         "i(vvci)": [-500e-6] * points,
         "i(vmddvdh)": [100e-6] * points,
         "i(vmvcl)": [50e-6] * points,
-    }
+    })
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -232,4 +248,53 @@ def test_noload_without_a_closing_fails(tmp_path):
     from leirapump.raw import read_raw
     write_raw(tmp_path / "noload.raw", with_off_drive(converter_columns(), closing=False))
     with pytest.raises(ValueError):
+        post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
+
+
+def test_noload_block_currents(tmp_path):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "noload.raw", with_off_drive(converter_columns()))
+    figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
+    # 500 uA from VCI and 20 uA from VCORE, shared out as VCI_SHARES and VCORE_SHARES
+    assert figures["ivci_stage_ua"] == pytest.approx(420)
+    assert figures["ivci_drivers_ua"] == pytest.approx(60)
+    assert figures["ivci_amp_ua"] == pytest.approx(8)
+    assert figures["ivci_control_ua"] == pytest.approx(12)
+    assert figures["ivci_blocks_ua"] == pytest.approx(500)
+    assert figures["ivcore_clock_ua"] == pytest.approx(12)
+    assert figures["ivcore_logic_ua"] == pytest.approx(3)
+    assert figures["ivcore_blocks_ua"] == pytest.approx(20)
+    assert figures["ivcore_ua"] == pytest.approx(20)
+
+
+def test_load_block_currents_with_current_fed_into_vcore(tmp_path):
+    from leirapump.raw import read_raw
+    write_raw(tmp_path / "load.raw", with_quarters(drifting_columns(0)))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    # VCORE draws 1 uA but for one 500 ns cycle of 10 us in which 2 uA are fed into it
+    assert figures["ivcore_ua"] == pytest.approx(0.95 * 1 - 0.05 * 2, rel=0.02)
+    assert figures["ivcore_clock_ua"] == pytest.approx(0.6 * figures["ivcore_ua"], rel=1e-6)
+    assert figures["ivci_ua"] == pytest.approx(500)
+    assert figures["ivci_stage_ua"] == pytest.approx(420)
+
+
+@pytest.mark.parametrize("stage_share, holds", [(0.845, True), (0.86, False), (0.82, False)])
+def test_block_currents_must_add_up_to_the_total(tmp_path, stage_share, holds):
+    from leirapump.raw import read_raw
+    columns = split_supplies(with_off_drive(converter_columns()), vci_shares=VCI_SHARES | {"stage": stage_share})
+    write_raw(tmp_path / "noload.raw", columns)
+    if holds:
+        figures, _ = post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
+        assert figures["ivci_blocks_ua"] == pytest.approx(502.5)
+    else:
+        with pytest.raises(ValueError, match="add up"):
+            post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)
+
+
+def test_block_currents_without_a_sense_source_fail(tmp_path):
+    from leirapump.raw import read_raw
+    columns = with_off_drive(converter_columns())
+    del columns["i(v.xdut.vsense_logic)"]
+    write_raw(tmp_path / "noload.raw", columns)
+    with pytest.raises(KeyError, match="vsense_logic"):
         post.noload(read_raw(tmp_path / "noload.raw"), tmp_path)

@@ -5,6 +5,7 @@ leira-pump disable and re-enable at no load from its stored operating point
 .param t_off=3u t_on=8u
 .include op.ic
 .include $ROOT/benches/stress_save.inc
+.save v(vci)
 .model cal_logic_rtl d_cosim simulation="ivlng" sim_args=["./resume.vvp"]
 .options num_threads=1 klu
 

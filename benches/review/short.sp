@@ -13,7 +13,7 @@ sfault ddvdh fault_mid fault 0 fault_switch
 rfault fault_mid 0 100
 .model fault_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
 
-.save v(fault)
+.save v(fault) v(vci)
 .options num_threads=1 klu
 
 .control
