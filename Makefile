@@ -35,6 +35,7 @@ drc lvs pex: layout
 
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/layout/dsdo_stage.gds -rd png=doc/layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/layout/gate_drivers_up.gds -rd png=doc/layout_driver.png -rd size=640x800
 
 # DESIGN TABLES
 tables:

@@ -1,6 +1,6 @@
 import pya
 
-# gds and png are set by klayout -zz -r layout/picture.py -rd gds=... -rd png=...
+# gds and png are set by klayout -zz -r layout/picture.py -rd gds=... -rd png=..., and size (WIDTHxHEIGHT) may be
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
@@ -19,4 +19,5 @@ for name, layer, datatype, colour in shown:
     view.insert_layer(view.end_layers(), properties)
 
 view.zoom_fit()
-view.save_image(png, 1600, 480)
+width, height = (int(value) for value in globals().get("size", "1600x480").split("x"))
+view.save_image(png, width, height)

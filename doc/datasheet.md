@@ -192,6 +192,26 @@ capacitors (800 pF of MIM, about 0.4 mm2) are not drawn yet.
 
 ![power stage layout](layout.png)
 
+The gate drivers' seven leaf cells are drawn too (layout/gate_drivers.py), each with zero DRC
+errors in both decks and an LVS match, and the converter's benches simulate them extracted. Each
+cell is one row of devices over a channel of metal-3 tracks, with its coupling capacitors below.
+Areas and extracted wiring from `signoff run signoff/power_stage.toml`:
+
+| cell | size | area | wiring |
+|---|---|---|---|
+| gate_drivers_shifter | 28.1 x 19.9 um | 559 um2 | 44 fF |
+| gate_drivers_and | 27.1 x 24.2 um | 657 um2 | 52 fF |
+| gate_drivers_or | 27.1 x 28.2 um | 766 um2 | 59 fF |
+| gate_drivers_up | 79.0 x 98.6 um | 7,790 um2 | 564 fF |
+| gate_drivers_up_hold | 87.2 x 102.0 um | 8,893 um2 | 603 fF |
+| gate_drivers_down_vb | 83.0 x 108.3 um | 8,989 um2 | 613 fF |
+| gate_drivers_down_hold | 77.9 x 67.0 um | 5,218 um2 | 327 fF |
+
+The converter holds 16 shifters, two of each U driver, four down_vb drivers and two each of
+the others. In the U cell below the 7 pF coupling capacitor fills the lower part.
+
+![U driver layout](layout_driver.png)
+
 ## Not met
 
 - Efficiency at full load is 53.6 % at tt and 3.0 V against the 60 % stretch goal.
