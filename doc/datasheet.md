@@ -207,8 +207,8 @@ Areas and extracted wiring from `signoff run signoff/power_stage.toml`:
 | gate_drivers_down_vb | 83.0 x 108.3 um | 8,989 um2 | 613 fF |
 | gate_drivers_down_hold | 77.9 x 67.0 um | 5,218 um2 | 327 fF |
 
-The converter holds 16 shifters, two of each U driver, four down_vb drivers and two each of
-the others. In the U cell below the 7 pF coupling capacitor fills the lower part.
+The converter holds 18 shifters (two of them in gate_enables), four each of the and, or and
+down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U cell below the 7 pF coupling capacitor fills the lower part.
 
 ![U driver layout](layout_driver.png)
 
