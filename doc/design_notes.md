@@ -267,6 +267,38 @@ estimated wire loads) or from the extracted power stage.
   past its target before a packet is skipped, and the packets in flight add to that.
 - First attempt recorded here. The next is an anti-windup clamp of the amplifier's output at
   the park level. The rows stand in `signoff/pending` for the runs outside CI.
+- Second attempt, a demand clamp in charge_control, built and run on a development branch. A PMOS pair compares out with park_ref,
+  with 10 mV of offset from a resistor on the out side, and its current balance drives a
+  follower from VCI onto out. The follower's gate swings from GND to VCI, so the clamp is fully
+  off at the park level, in calibration and above the floor (`vb_park` unchanged within
+  0.01 mV at the four corners). With the tap at the
+  skip trip it holds out 9.6 to 10.9 mV below park_ref with 3.2 to 8.3 uA in the follower,
+  and its loop keeps 91 to 98 degrees of margin (`windup_clamp_loop`, new row). A 5 mV offset
+  let the clamp take over within 2 mV of the park level at ss_cold.
+- Result on the schematic with the extracted stage: `loadstep` gave +77.8 and -73.0 mV at tt,
+  settling in 7.5 and 7.0 us (+77.3 and -72.9 mV with the 5 mV offset). At ff_hot, run with
+  the 5 mV offset only, it gave +106.6 and -84.1 mV, settling in 8 and 9 us. The rows still
+  miss at both corners, and ss_cold and ss_hot were not rerun.
+- Cause of the small change: the amplifier is a two-stage Miller design, and holding out does
+  not stop its integration. The first stage's current still charges the 5 pF Miller capacitor,
+  and with out held it raises the first stage's output instead. In the stored light-load point
+  at tt (opstore, 40 us from zero) out rose from 0.821 to 0.827 V, but the first stage's output
+  rose from 0.846 to 0.849 V, so the capacitor's voltage moved only from 24.9 to 22.1 mV. After
+  the step up the first stage must discharge it at the same slow rate. The clamp bounds the
+  windup only where the first stage saturates (its output near 1.0 V with the tap at -4 mV,
+  development DC run at tt). That is a gain after a long light-load dwell, where out would
+  otherwise fall to about 0.06 V, but not in the 25 us of skipping before this bench's step.
+- The stored points also show that windup does not set the excursion at every corner. Before
+  this attempt out sat 15 mV below park_ref at tt but only 2.7 mV below at ff_hot and 4.6 mV
+  above at ss_hot, the two corners that failed worst. There out must travel from the floor to
+  the full-load demand, 107 mV at ff_hot and 83 mV at ss_hot against 76 mV at tt and 56 mV at
+  ss_cold (stored 5 uA and 50 uA points), at a Miller slew of a few mV/us. The down excursion
+  comes from the deep skip trip and is not touched by the clamp.
+- The clamp was not taken into the design: it moved neither row, it adds 3 uA of bias and,
+  while it holds out, up to 8.3 uA through the follower into the amplifier's gain device, and
+  it adds one more loop to the demand. A third attempt must act on the integrator itself (a clamp of the first stage's
+  output in error_amp) or shorten the demand's travel from the floor, for example with a
+  faster large-signal path while VCL is well above target.
 
 ## Floating node in the bootstrapped drivers
 
