@@ -31,9 +31,14 @@ First review of the plan
        stage is reset before each trial and a preamplifier and latch read its residual (V2);
        the bit passes a two-flop synchroniser; 2 us a bit.
      - ``offset`` bench at every corner with the real search, the amplifier's real load and
-       no behavioural source: -0.12 to 0.40 mV, code 16 at every corner; 1.16 mV worst of 30
-       samples at tt. The start from the high rail is shown by ``amp_cal`` only, and the
-       comparison with a slow trim sweep is not built yet (both listed).
+       no behavioural source: -0.12 to 0.40 mV, code 16 at every corner (CI at fec85ee).
+       ``offset`` now starts the output near ground and ``offset_high`` near VCI, and
+       ``trim_sweep`` reads the offset at all 32 codes (runs on the schematic at commit
+       705649f): from the high rail 0.31, 0.30, -0.12 and 0.40 mV, code 16 at the four
+       corners; sweep code 16 at tt and ss_cold (0.33 and 0.29 mV). Over 30 samples at tt both
+       rails find the same code in every sample, the search ends on the sweep's best code in
+       25 and one code away in 5 (up to 1.22 mV, listed as ``cal_decision``), and the trimmed
+       offset runs from -1.23 to +1.12 mV.
    * - R2
      - A source-only VB driver cannot sink the 14 to 19 pC that each VCL charge quarter
        must sink at slow corners, 2.8 V and full load; VCL ends near -2.29 V and VX follows

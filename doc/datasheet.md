@@ -125,14 +125,25 @@ at ss_cold (listed).
 | offset after the trim search | within 2 mV | 0.31 mV | 0.29 mV | -0.12 mV | 0.40 mV | `offset` |
 | offset before the trim (mid code) | printed | 0.31 mV | 0.29 mV | -0.12 mV | 0.41 mV | `offset` |
 | code found | | 16 | 16 | 16 | 16 | `offset` |
-| offset after trim, 30 mismatch samples at tt | within 2 mV each | 1.16 mV worst, none outside | | | | `offset` |
+| offset after trim, 30 mismatch samples at tt | within 2 mV each | -1.23 to +1.12 mV, none outside | | | | `offset` |
+| offset after the search from the high rail | within 2 mV | 0.31 mV | 0.30 mV | -0.12 mV | 0.40 mV | `offset_high` |
+| code found from the high rail | | 16 | 16 | 16 | 16 | `offset_high` |
+| best code of a slow trim sweep, its offset | within 2 mV | 16, 0.33 mV | 16, 0.29 mV | | | `trim_sweep` |
 | VCL loop phase margin | at least 45 deg | 78.3 deg | 80.0 deg | 82.9 deg | 78.7 deg | `amp_ac` |
 | VCL loop crossover | | 24.6 kHz | 23.0 kHz | 16.0 kHz | 24.9 kHz | `amp_ac` |
 
 The `amp_ac` bench represents the switched stage by its average (VX inverted onto VCL through
 4.2 kohm into 300 pF after 250 ns) at full load, as its deck states. Untrimmed offsets in the 30
 samples run from about -12 to +13 mV. The offset bench reads the trimmed offset as the tap
-voltage at which the amplifier's output stops moving, from its slopes at +4 and -4 mV.
+voltage at which the amplifier's output stops moving, from its slopes at +4 and -4 mV. The
+search runs from both rails: `offset` holds the tap at -0.3 V for 12 us before the enable, so
+the output starts near ground, and `offset_high` at +0.8 V, where the divider holds it while VCL
+is still at 0 V, so it starts near VCI. `trim_sweep` drives all 32 codes into the amplifier in
+normal operation and reads the offset at each the same way. The rows of `offset_high` and
+`trim_sweep` above come from runs on the schematic at commit 705649f (tt and ss_cold, and
+`offset_high` at all four corners), ahead of the CI run, and so do the mismatch figures: over
+30 samples at tt the codes from both rails agree in every sample, and the search ends on the
+sweep's best code in 25 and one code away in 5 (residual up to 1.22 mV, listed).
 
 ## Inner loops and biases (`benches/blocks/loops.toml`, `make blocks`, schematic)
 
