@@ -111,6 +111,27 @@ and 3.0 V; at 2.8 V the same corner gives 60.1 %.
 | VCL, start-up and full load | -2.472 to -2.328 V | -2.399 V | | | | `typ` |
 
 The no-load current is limited at tt only; the other corners are printed at their own supply.
+
+### Supply current by block, no load
+
+Zero-volt sense sources in the top level split each supply by block, and the `noload` bench
+prints them beside the total, which their sum must match within 1 %. The DDVDH output capacitor
+returns to VCI through the stage's sense source, so its current is counted with the stage.
+
+| block | VCI, tt | VCI, ss_cold | VCORE, tt | VCORE, ss_cold |
+|---|---|---|---|---|
+| power stage with its wells | 36.3 uA | 30.5 uA | 0.0 uA | 0.0 uA |
+| gate drivers and enables | 36.9 uA | 54.2 uA | 0.6 uA | 1.2 uA |
+| error amplifier | 8.8 uA | 7.9 uA | 0.0 uA | 0.0 uA |
+| charge_control (VB driver, floor, skip) | 41.6 uA | 26.8 uA | 0.0 uA | 0.0 uA |
+| clock generator | | | 9.3 uA | 8.4 uA |
+| calibration logic (output buffers) | | | 0.0 uA | 0.0 uA |
+| total | 123.6 uA | 119.5 uA | 9.9 uA | 9.6 uA |
+
+The tt column is a `noload` run on the schematic drivers (commit 705649f) and the ss_cold
+column a `noload` run with the drawn drivers extracted (commit 8643197), both ahead of the CI
+run and each at its corner's own supply.
+
 The `typ` run's VCL drifts by 0.8 mV over its last 10 us. The stress figure counts every
 transistor, MIM capacitor and poly resistor of the IP over the whole start-up run, first
 transfers included. The line-step excursion is read on the raw rail, ripple included; the
