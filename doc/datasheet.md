@@ -12,6 +12,14 @@ one CI run (`bash .ci/run` in a clean clone of commit fec85ee, `signoff run` on 
 configurations in signoff/); those of the inner loops come from `make blocks` on the same cells.
 Figures that miss their limit are marked and stand in `signoff/pending`.
 
+The gate drivers' leaf cells were drawn after that run, and the converter's benches now
+simulate them extracted too. One load run at tt, 3.0 V and full load on the drawn drivers
+(from the stored point of commit 82c91fd, ahead of the remade points) gave DDVDH 5.683 V, VCL
+-2.402 V, ripple 60.0 and 27.0 mV and efficiency 50.5 % (53.6 % with schematic drivers);
+`startup` at ss_cold gave 22.2 us and 4.23 V of stress and `noload` at ss_cold 30.9 us and
+119.5 uA. The tables below still hold the figures of commit fec85ee until a whole CI run on
+the drawn drivers replaces them.
+
 ## Pins
 
 | pin | direction | function |
