@@ -254,7 +254,7 @@ down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U
 
 ## Not met
 
-- Efficiency at full load is 53.6 % at tt and 3.0 V against the 60 % stretch goal.
+- Efficiency at full load is 53.6 % at tt and 3.0 V against the 60 % stretch goal (CI at fec85ee), and 50.5 % in one load run with the drawn drivers extracted.
 - The project's own load-step rows (make loadstep, outside CI) miss at tt, ss_hot and ff_hot:
   the cycle-averaged excursion reaches +106.6 mV at ff_hot against 72 mV, because the demand
   winds below its floor at light load.
