@@ -1,12 +1,10 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
 
-from power_stage import (BOUNDARY, BUILD, CLEARANCE, DIFF, GAPS, M1, M3, M4, ROOT, TRACK_PITCH, TRACK_WIDTH, VIA3,
+from power_stage import (magic_draw, BOUNDARY, BUILD, CLEARANCE, DIFF, GAPS, M1, M3, M4, ROOT, TRACK_PITCH, TRACK_WIDTH, VIA3,
                          Device, Drawing, label, snap, wire)
 
 CELLS = ["gate_drivers_shifter", "gate_drivers_and", "gate_drivers_or", "gate_drivers_up", "gate_drivers_up_hold",
@@ -55,16 +53,7 @@ def draw_devices(cell_name, devices):
     for nets, model, width, length, fingers in devices.values():
         kinds[device_name(nets, model, width, length, fingers)] = (model, width, length, fingers,
                                                                   int(isolated(nets, model)))
-    listing = folder / "devices.list"
-    listing.write_text("".join(f"{cell} sky130_fd_pr__{model} {width:g} {length:g} {fingers} {iso}\n"
-                               for cell, (model, width, length, fingers, iso) in sorted(kinds.items())))
-    rc = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "layout" / "devices.tcl")],
-                         cwd=folder, env=os.environ | {"DEVICE_LIST": str(listing), "DEVICE_FOLDER": str(folder)},
-                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if run.returncode:
-        raise SystemExit(f"Magic could not draw the devices of {cell_name}:\n{run.stderr}")
-    return {cell: gdstk.read_gds(str(folder / f"{cell}.gds"))[cell] for cell in kinds}
+    return magic_draw(folder, kinds, f"the devices of {cell_name}")
 
 
 class Transistor(Device):

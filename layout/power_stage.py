@@ -66,6 +66,12 @@ def draw_devices(devices):
         isolated = int(model.startswith("nfet") and base(name) in DEEP_WELLS)
         cell = f"dsdo_{model[0]}_{width:g}x{length:g}x{fingers}{'_iso' if isolated else ''}".replace(".", "p")
         chosen[name], kinds[cell] = cell, (model, width, length, fingers, isolated)
+    return chosen, magic_draw(folder, kinds)
+
+
+def magic_draw(folder, kinds, what="the devices"):
+    """Magic draws each cell of {cell name: (model, width, length, fingers, isolated)} in folder
+    with the kit's procedures. Returns {cell name: cell}."""
     listing = folder / "devices.list"
     listing.write_text("".join(f"{cell} sky130_fd_pr__{model} {width:g} {length:g} {fingers} {isolated}\n"
                                for cell, (model, width, length, fingers, isolated) in sorted(kinds.items())))
@@ -74,8 +80,8 @@ def draw_devices(devices):
                          cwd=folder, env=os.environ | {"DEVICE_LIST": str(listing), "DEVICE_FOLDER": str(folder)},
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if run.returncode:
-        raise SystemExit(f"Magic could not draw the devices:\n{run.stderr}")
-    return chosen, {cell: gdstk.read_gds(str(folder / f"{cell}.gds"))[cell] for cell in kinds}
+        raise SystemExit(f"Magic could not draw {what}:\n{run.stderr}")
+    return {cell: gdstk.read_gds(str(folder / f"{cell}.gds"))[cell] for cell in kinds}
 
 
 def base(name):
