@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 GATE_CELLS := $(wildcard cells/gate_*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep pumplag crossings layout drc lvs pex layout-png clean
+.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep sweep-load pumplag crossings layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -19,6 +19,7 @@ build/rtl/cal_logic.vvp: rtl/cal_logic.sv
 # The drawn power stage and gate drivers. Magic draws the kit's devices at build time; gdstk places and wires them.
 DRIVERS := shifter and or up up_hold down_vb down_hold
 GDSTK := $(PYTHON) -c "import gdstk" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+MATPLOTLIB := $(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 
 layout: build/layout/dsdo_stage.gds $(DRIVERS:%=build/layout/gate_drivers_%.gds)
 
@@ -84,13 +85,23 @@ crossings: rtl layout
 loadstep: rtl layout
 	$(SIGNOFF) run benches/loadstep.toml
 
+# LOAD SWEEP
+# VCL at 0 to 50 uA with DDVDH at full load, at every corner and at 2.8, 3.0 and 3.3 V, outside
+# CI; each run starts from the nearest stored point. The table and plot in doc/ are made from it.
+SWEEP_JOBS ?= 7
+
+sweep-load: rtl layout
+	$(SIGNOFF) sim benches/sweep_load.toml sweep_load --corner tt,ss_cold,ss_hot,ff_hot --out build/sweep_load -j $(SWEEP_JOBS)
+	$(MATPLOTLIB)
+	$(PYTHON) -m leirapump.sweep build/sweep_load doc/load_sweep.md doc/load_sweep.png
+
 # PUMP LAG
 # The pump's own lag from VB to VCL at every corner, from the full-load stored points, outside CI.
 pumplag: rtl layout
 	$(SIGNOFF) run benches/pumplag.toml
 
 # WHOLE CONVERTER AT TYPICAL
-typ: rtl
+typ: rtl layout
 	$(SIGNOFF) sim signoff/leira_pump.toml typ --corner tt
 
 # CHECKS

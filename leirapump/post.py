@@ -86,10 +86,13 @@ def load(columns, run_dir):
     time = vector(columns, "time")
     start, stop = time[-1] - RAIL_WINDOW, time[-1]
     figures = settled_rails(columns)
-    p_in = [v * -i for v, i in zip(vector(columns, "vci_src"), branch(columns, "vvci"))]
+    p_vci = [v * -i for v, i in zip(vector(columns, "vci_src"), branch(columns, "vvci"))]
+    p_vcore = [v * -i for v, i in zip(vector(columns, "vcore_src"), branch(columns, "vvcore"))]
     p_ddvdh = [v * i for v, i in zip(vector(columns, "ddvdh"), branch(columns, "vmddvdh"))]
     p_vcl = [-v * i for v, i in zip(vector(columns, "vcl"), branch(columns, "vmvcl"))]
+    p_in = [a + b for a, b in zip(p_vci, p_vcore)]
     figures["efficiency_pct"] = 100 * measure.efficiency(time, [p_ddvdh, p_vcl], p_in, start, stop)
+    figures["efficiency_vci_pct"] = 100 * measure.efficiency(time, [p_ddvdh, p_vcl], p_vci, start, stop)
     figures.update(charge_quarters(columns, start, stop))
     figures.update(block_currents(columns, start, stop))
     return figures, None
@@ -148,7 +151,8 @@ def charge_quarters(columns, start, stop):
 def settled_rails(columns):
     """Rails judged over the last RAIL_WINDOW as their worst cycle average, so that a rail still
     moving fails: DDVDH as its lowest, VCL as the one farthest from its target. Ripple is the peak
-    to peak over the whole window, and drift the last cycle average less the first."""
+    to peak over the whole window, and drift the last cycle average less the first. The spread of
+    VCL's cycle averages beside its mean shows a limit cycle."""
     time = vector(columns, "time")
     start, stop = time[-1] - RAIL_WINDOW, time[-1]
     if start < time[0]:
@@ -163,6 +167,8 @@ def settled_rails(columns):
         "vcl_ripple_mv": 1e3 * measure.ripple(time, vcl, start, stop),
         "ddvdh_drift_mv": 1e3 * (ddvdh_cycles[-1] - ddvdh_cycles[0]),
         "vcl_drift_mv": 1e3 * (vcl_cycles[-1] - vcl_cycles[0]),
+        "vcl_mean_v": measure.mean(time, vcl, start, stop),
+        "vcl_cycle_spread_mv": 1e3 * (max(vcl_cycles) - min(vcl_cycles)),
     }
 
 

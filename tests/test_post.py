@@ -79,6 +79,7 @@ def with_quarters(columns, vx=(2.60, 2.55), sink=(2e-4, 1e-4), transfers=True):
                                   for a, b in zip(columns["v(xdut.p2v_1)"], columns["v(xdut.p2v_2)"])]
     # S2's inner node peaks 0.3 V above VCORE once, on capacitor 2
     columns["v(vcore)"] = [1.8] * len(time)
+    columns["v(vcore_src)"] = [1.8] * len(time)
     peak_at = time[-1] - 3e-6
     columns["v(xdut.xstage.s2_1)"] = [0.2] * len(time)
     columns["v(xdut.xstage.s2_2)"] = [2.1 if abs(t - peak_at) < 5e-9 else 0.2 for t in time]
@@ -121,8 +122,34 @@ def test_load_figures(tmp_path):
     from leirapump.raw import read_raw
     figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
     assert figures["ddvdh_ripple_mv"] == pytest.approx(40, rel=0.02)
-    expected = (5.2 * 100e-6 + 2.4 * 50e-6) / (3.0 * 500e-6)
-    assert figures["efficiency_pct"] == pytest.approx(100 * expected, rel=1e-3)
+    # VCORE draws 1 uA for 19 of the window's 20 cycles and gives back 2 uA in one
+    p_out = 5.2 * 100e-6 + 2.4 * 50e-6
+    p_vcore = 1.8 * (19 * 1e-6 - 2e-6) / 20
+    assert figures["efficiency_pct"] == pytest.approx(100 * p_out / (3.0 * 500e-6 + p_vcore), rel=1e-4)
+    assert figures["efficiency_vci_pct"] == pytest.approx(100 * p_out / (3.0 * 500e-6), rel=1e-4)
+
+
+def test_efficiency_counts_both_supplies(tmp_path):
+    from leirapump.raw import read_raw
+    columns = with_quarters(converter_columns())
+    points = len(columns["time"])
+    columns["v(vcore_src)"] = [1.6] * points
+    columns["i(vvcore)"] = [-250e-6] * points
+    write_raw(tmp_path / "load.raw", split_supplies(columns))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    p_out = 5.2 * 100e-6 + 2.4 * 50e-6
+    assert figures["efficiency_pct"] == pytest.approx(100 * p_out / (3.0 * 500e-6 + 1.6 * 250e-6), rel=1e-4)
+    assert figures["efficiency_vci_pct"] == pytest.approx(100 * p_out / (3.0 * 500e-6), rel=1e-4)
+    assert figures["efficiency_pct"] < figures["efficiency_vci_pct"]
+
+
+def test_efficiency_needs_the_vcore_source(tmp_path):
+    from leirapump.raw import read_raw
+    columns = with_quarters(converter_columns())
+    del columns["v(vcore_src)"]
+    write_raw(tmp_path / "load.raw", columns)
+    with pytest.raises(KeyError):
+        post.load(read_raw(tmp_path / "load.raw"), tmp_path)
 
 
 def test_missing_raw_fails(tmp_path, monkeypatch):
@@ -194,6 +221,22 @@ def test_load_reads_a_moving_rail_at_its_worst_cycle(tmp_path, sign):
     assert figures["vcl_drift_mv"] == pytest.approx(-sign * 28.5, abs=0.2)
     assert figures["ddvdh_v"] == pytest.approx(5.3, abs=1e-3)
     assert figures["ddvdh_drift_mv"] == pytest.approx(0, abs=0.2)
+    # the window from 2 to 12 us averages 15 mV of the ramp; its cycles span 28.5 mV
+    assert figures["vcl_mean_v"] == pytest.approx(-2.40 - sign * 15e-3, abs=2e-4)
+    assert figures["vcl_cycle_spread_mv"] == pytest.approx(28.5, abs=0.2)
+
+
+def test_load_shows_a_limit_cycle_as_spread_without_drift(tmp_path):
+    from leirapump.raw import read_raw
+    columns = drifting_columns(0)
+    # 10 mV either way, flipping every 2 us, on top of the 4 MHz ripple
+    columns["v(vcl)"] = [v + (0.010 if int(t / 2e-6) % 2 else -0.010) for v, t in zip(columns["v(vcl)"], columns["time"])]
+    write_raw(tmp_path / "load.raw", with_quarters(columns))
+    figures, _ = post.load(read_raw(tmp_path / "load.raw"), tmp_path)
+    assert figures["vcl_cycle_spread_mv"] == pytest.approx(20, abs=0.3)
+    # three of the window's five 2 us segments are high
+    assert figures["vcl_mean_v"] == pytest.approx(-2.398, abs=3e-4)
+    assert abs(figures["vcl_drift_mv"]) < 0.3
 
 
 def test_load_needs_the_whole_window(tmp_path):

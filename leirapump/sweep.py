@@ -1,0 +1,136 @@
+"""Load sweep records from the runs of make sweep-load, as a table and a plot.
+
+python3 -m leirapump.sweep RUNS TABLE PNG reads RUNS/spec/sweep_load/*/run.log, one run for each
+corner, VCI and VCL load, and writes the markdown table and the plot.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+SUPPLIES = (2.8, 3.0, 3.3)
+LOADS_UA = (0, 5, 10, 20, 35, 50)
+FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)_ivcl_(?P<ivcl>\d+(?:\.\d+)?)(?P<unit>u?)$")
+FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+WANTED = ("vcl_mean_v", "vcl_v", "vcl_ripple_mv", "vcl_drift_mv", "vcl_cycle_spread_mv", "vcl_packets",
+          "ddvdh_v", "ddvdh_ripple_mv", "efficiency_pct", "efficiency_vci_pct", "ivci_ua", "ivcore_ua",
+          "ivci_stage_ua", "ivci_drivers_ua", "ivci_amp_ua", "ivci_control_ua")
+
+# TABLE
+COLUMNS = (("corner", None, None), ("VCI (V)", None, None), ("VCL load (uA)", None, None),
+           ("VCL mean (V)", "vcl_mean_v", "{:.4f}"), ("VCL worst cycle (V)", "vcl_v", "{:.4f}"),
+           ("VCL ripple (mV)", "vcl_ripple_mv", "{:.1f}"), ("VCL drift (mV)", "vcl_drift_mv", "{:+.1f}"),
+           ("cycle spread (mV)", "vcl_cycle_spread_mv", "{:.1f}"), ("VCL packets", "vcl_packets", "{:.0f}"),
+           ("DDVDH (V)", "ddvdh_v", "{:.3f}"), ("DDVDH ripple (mV)", "ddvdh_ripple_mv", "{:.1f}"),
+           ("efficiency (%)", "efficiency_pct", "{:.1f}"), ("VCI only (%)", "efficiency_vci_pct", "{:.1f}"),
+           ("VCI (uA)", "ivci_ua", "{:.1f}"), ("VCORE (uA)", "ivcore_ua", "{:.1f}"),
+           ("stage (uA)", "ivci_stage_ua", "{:.1f}"), ("drivers (uA)", "ivci_drivers_ua", "{:.1f}"),
+           ("amplifier (uA)", "ivci_amp_ua", "{:.1f}"), ("control (uA)", "ivci_control_ua", "{:.1f}"))
+
+
+def point(folder_name):
+    """(corner, VCI, VCL load in uA) from a run folder's name, such as tt_vdd_3.0_ivcl_35u."""
+    match = FOLDER.match(folder_name)
+    if not match or match["corner"] not in CORNERS:
+        raise ValueError(f"run folder {folder_name!r} names no corner, supply and load")
+    load = float(match["ivcl"])
+    if not match["unit"] and load != 0:
+        raise ValueError(f"run folder {folder_name!r} gives a load without its unit")
+    return match["corner"], float(match["vdd"]), load
+
+
+def figures(log_text):
+    """The figures that a run printed, each once; a figure that is not a number fails."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"{name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} = {value} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise ValueError(f"{name} = {value} is not a number")
+    missing = [name for name in WANTED if name not in found]
+    if missing:
+        raise ValueError(f"the run printed no {', '.join(missing)}")
+    return found
+
+
+def collect(runs):
+    """{(corner, VCI, load): figures} for every corner, supply and load of the sweep; a point
+    missing or run twice fails."""
+    records = {}
+    for log in sorted(Path(runs).glob("spec/sweep_load/*/run.log")):
+        key = point(log.parent.name)
+        if key in records:
+            raise ValueError(f"{key} was run twice")
+        try:
+            records[key] = figures(log.read_text())
+        except ValueError as error:
+            raise ValueError(f"{log}: {error}") from None
+    wanted = {(corner, vdd, load) for corner in CORNERS for vdd in SUPPLIES for load in LOADS_UA}
+    missing = sorted(wanted - set(records))
+    if missing:
+        raise ValueError(f"{len(missing)} points of the sweep have no run, the first {missing[0]}")
+    return records
+
+
+def table(records):
+    lines = ["| " + " | ".join(title for title, _, _ in COLUMNS) + " |",
+             "|" + "---|" * len(COLUMNS)]
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            for load in LOADS_UA:
+                found = records[(corner, vdd, load)]
+                cells = [corner, f"{vdd:.1f}", f"{load:g}"]
+                cells += [form.format(found[name]) for _, name, form in COLUMNS[3:]]
+                lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def plot(records, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 6.4), sharex=True)
+    colors = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:orange", "ff_hot": "tab:red"}
+    styles = {2.8: ":", 3.0: "-", 3.3: "--"}
+    for corner in CORNERS:
+        for vdd in SUPPLIES:
+            rows = [records[(corner, vdd, load)] for load in LOADS_UA]
+            label = f"{corner} {vdd:.1f} V"
+            top.plot(LOADS_UA, [row["vcl_mean_v"] for row in rows], styles[vdd], color=colors[corner], marker=".", label=label)
+            bottom.plot(LOADS_UA, [row["efficiency_pct"] for row in rows], styles[vdd], color=colors[corner], marker=".")
+    for limit in (-2.472, -2.328):
+        top.axhline(limit, color="grey", linewidth=0.8)
+    top.set_ylabel("VCL mean (V)")
+    bottom.set_ylabel("efficiency, VCI and VCORE (%)")
+    bottom.set_xlabel("VCL load (uA), DDVDH at 100 uA")
+    top.legend(fontsize=6, ncol=3)
+    top.grid(alpha=0.3)
+    bottom.grid(alpha=0.3)
+    figure.suptitle("Load sweep, stage and drivers extracted (make sweep-load)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(png, dpi=90)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        raise SystemExit("usage: python3 -m leirapump.sweep RUNS TABLE PNG")
+    runs, table_file, png = argv
+    records = collect(runs)
+    Path(table_file).write_text("<!-- generated by python3 -m leirapump.sweep (make sweep-load) -->\n\n" + table(records))
+    plot(records, png)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
