@@ -93,7 +93,7 @@ SWEEP_JOBS ?= 7
 sweep-load: rtl layout
 	$(SIGNOFF) sim benches/sweep_load.toml sweep_load --corner tt,ss_cold,ss_hot,ff_hot --out build/sweep_load -j $(SWEEP_JOBS)
 	$(MATPLOTLIB)
-	$(PYTHON) -m leirapump.sweep build/sweep_load doc/load_sweep.md doc/load_sweep.png
+	$(PYTHON) -m leirapump.sweep doc/load_sweep.md doc/load_sweep.png build/sweep_load
 
 # PUMP LAG
 # The pump's own lag from VB to VCL at every corner, from the full-load stored points, outside CI.

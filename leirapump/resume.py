@@ -18,8 +18,11 @@ from leirapump import post
 ROOT = Path(__file__).resolve().parent.parent
 OP_FOLDER = ROOT / "benches" / "op"
 DEFAULT_IVCL = "50u"
-LOAD_STOP = "12u"   # the load bench, ending on its 10 us window
-SWEEP_STOP = "20u"  # from a point stored at another load: 10 us to settle first
+LOAD_STOP = "12u"     # the load bench, ending on its 10 us window
+SWEEP_STOP = "20u"    # from a point stored at a lighter load: 10 us to settle first
+# From a heavier stored load the demand comes down at the loop's own pace, about 6 us of time
+# constant, and 20 us left VCL 8 to 13 mV short of its final value across the window.
+UNWIND_STOP = "32u"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 FAILURE = re.compile(r"error|fatal|abort|too small|no such|unable|undefined", re.I)
 TRIM_NODE = re.compile(r"^\.ic v\(xdut\.trim([0-4])\)\s*=\s*(\S+)", re.I | re.M)
@@ -130,6 +133,13 @@ def nearest_stored(corner, vdd, ivcl, folder=None):
     return min(sorted(loads), key=lambda load: abs(load - wanted))
 
 
+def sweep_stop(start, load):
+    """Length of a load sweep run from a point stored at start to a VCL load of load, in A."""
+    if abs(start - load) < 1e-9:
+        return LOAD_STOP
+    return UNWIND_STOP if start > load else SWEEP_STOP
+
+
 def compile_logic(code, folder):
     """The calibration logic with its bench-side wrapper, resumed with the stored trim code."""
     subprocess.run(["iverilog", "-g2012", f"-Pcal_logic_resume.TRIM={code}", "-o", str(folder / "resume.vvp"),
@@ -164,10 +174,9 @@ def main(argv=None):
         if ivcl is None:
             raise SystemExit("the load sweep needs ivcl from the row's at")
         start = nearest_stored(env["corner"], env["vdd"], ivcl)
-        same = abs(start - spice_number(ivcl)) < 1e-9
         print(f"load sweep at {spice_number(ivcl) * 1e6:g} uA from the point stored at {start * 1e6:g} uA")
         op_file, code = stored_point(env, f"{start * 1e6:g}u")
-        bench, stop = "load", LOAD_STOP if same else SWEEP_STOP
+        bench, stop = "load", sweep_stop(start, spice_number(ivcl))
     else:
         op_file, code = stored_point(env, ivcl or DEFAULT_IVCL)
         stop = LOAD_STOP if bench == "load" else None

@@ -166,3 +166,11 @@ def test_the_load_and_sweep_decks_set_their_length():
     assert ".param t_stop=20u" in text
     assert "tran 2n $&t_stop" in text
     assert resume.spice_number(resume.SWEEP_STOP) - resume.spice_number(resume.LOAD_STOP) == pytest.approx(8e-6)
+
+
+def test_the_sweep_runs_longer_from_another_load_and_longest_from_a_heavier_one():
+    assert resume.sweep_stop(50e-6, 50e-6) == resume.LOAD_STOP
+    assert resume.sweep_stop(5e-6, 20e-6) == resume.SWEEP_STOP
+    assert resume.sweep_stop(50e-6, 35e-6) == resume.UNWIND_STOP
+    assert resume.sweep_stop(0, 5e-6) == resume.SWEEP_STOP
+    assert resume.spice_number(resume.UNWIND_STOP) > resume.spice_number(resume.SWEEP_STOP)
