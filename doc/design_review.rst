@@ -328,10 +328,93 @@ changed plan only. The plan proposed to block skipping above the floor with a fl
      - No change: the trimmed amplifier offset is within 1.16 mV in 30 samples and the
        shallow trip sits 4.4 mV below the target at the tap, so the trip stays below the
        amplifier's set point unless the comparator's own offset exceeds about 3 mV.
-     - ``make sweep-load`` (not built yet, listed).
+     - ``make sweep-load`` at every corner and supply: at 0, 5 and 10 uA, and at 20 uA at
+       ss_cold, VCL runs in a skip cycle whose cycle averages spread over 16 to 31 mV (55 mV
+       at ss_cold, 3.3 V and 5 uA), period about 4.5 us at tt; the floor packet exceeds these
+       loads, so the cycle is the skip regulation's own. Inside the 3 % band, listed as
+       ``skip_cycle``.
    * - W4
      - An asynchronous flag could remove a VCL transfer without its charge.
      - moderate
      - Not applicable as built: the flag only moves the comparator's trip, and clock_gen's skip
        flop samples skip_req once for each charge and transfer.
      - ``clock_phases`` block bench; ``startup`` and ``load`` rows.
+
+Review of the built converter
+-----------------------------
+
+A clean clone of commit 23c6f0e, with the stage and the seven driver cells drawn and simulated
+extracted, was run as a new user would and its waveforms read. Every specification row with a
+bench passed at every corner. The findings below concern the project around the design and
+the converter's power. The sweep figures come from ``make sweep-load`` (stage and drivers
+extracted, each run from the nearest stored point): 60 runs at commit bcd14ca and the twelve
+35 uA runs again at commit 033a809 with 32 us from the heavier point, because 20 us had left VCL
+8 to 13 mV short of its final value. They are recorded in doc/load_sweep.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 25 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - ``git clone`` then ``make typ`` stopped at once: there was no
+       build/layout/dsdo_stage.gds, because the typ target built only the logic while its
+       configuration simulates the drawn cells.
+     - serious
+     - ``typ`` depends on the layout too, as every target that runs a converter or stage
+       bench does.
+     - ``make typ`` in a fresh clone with an empty HOME, run to its printed rails (wall time
+       in the table below).
+   * - W2
+     - Efficiency falls with VCI at tt and full load: 55.3, 49.6 and 37.8 % at 2.8, 3.0 and
+       3.3 V counting VCI and VCORE (56.4, 50.5 and 38.2 % counting VCI alone). Each VCL
+       charge quarter takes the flying capacitor from its post-DDVDH voltage, about VCI less
+       the DDVDH drop, down to VX, and the VB driver's follower sources the charge from VCI:
+       charge_control draws 29.5, 63.2 and 185.0 uA at the three supplies.
+     - moderate (stretch row)
+     - None yet; the efficiency row stands in ``signoff/pending`` with these figures.
+     - ``make sweep-load``: efficiency and each block's VCI current at 0 to 50 uA, every
+       corner and supply. At tt and 3.3 V charge_control peaks at 220.1 uA at 20 uA of VCL
+       load, where the demand sits at its floor.
+   * - W3
+     - The drivers' VCI current at no load rose from 36.9 to 59.0 uA at tt when the drawn
+       leaf cells replaced the schematic ones.
+     - minor
+     - None needed; nothing is drawn wrong. The rise is the wiring capacitance that Magic
+       extracts in the seven leaf cells, switched from VCI. At one stored point (tt, 3.0 V,
+       5 uA on VCL, commit 23c6f0e's points) the drivers draw 35.87 uA with schematic leaf
+       cells and 61.41 uA extracted. Runs with one group of extracted capacitors added to the
+       schematic cells at a time split the 25.5 uA rise: the shifters and the and and or
+       drivers 6.1 uA (and 0.8 uA of VCORE), the drive node of the ten bootstrapped drivers to
+       the substrate 3.9 uA (about 3.1 uA of it the met3 bottom plates of the coupling
+       capacitors), the other wiring of the bootstrapped drivers 13.3 uA, and 2.2 uA only when
+       all are present. The deep n-well diodes, identical in both netlists, draw under 1 nA,
+       and the devices match their schematics. A C x V x f count from the extracted netlists
+       finds 21 of the 25.5 uA.
+     - ``load`` runs with ``--schematic`` and extracted at that point, and the variant runs
+       described, made outside CI at commit 23c6f0e (their netlist variants were not kept);
+       the sweep's ``ivci_drivers_ua`` at every point (53.6 to 75.3 uA at tt).
+   * - W4
+     - A stored operating point in benches/op/ named no source, so after a change to a cell,
+       a layout script, converter.inc or the logic the load and line-step benches resumed
+       from a stale state without a word.
+     - serious
+     - Each stored point records a sha256 digest of the cells, the drawing scripts, the
+       store deck, converter.inc, the logic and the corners; the resume refuses a point whose
+       digest differs and names ``make ops``. The 28 points were remade with it.
+     - tests/test_resume.py: one character of a cell, a layout script, the logic or
+       converter.inc changed in a copy is refused, a point made from the copy is accepted,
+       and every committed point matches the tree.
+   * - W5
+     - Released without load, VCL passes -2.49 V at tt and ss_cold for about 3 us and drifts
+       back on the divider's current alone.
+     - moderate
+     - None yet (``release_overshoot`` in ``signoff/pending``): the tap lags VCL by about
+       280 ns through the divider, so two floor packets land after VCL has crossed the skip
+       trip.
+     - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
+       unloaded_vcl).

@@ -44,9 +44,11 @@ first stage.
 
 ## Results
 
-The power stage is drawn and simulated extracted; every other block is schematic with estimated
-wire loads. Each figure names the bench that made it, from one CI run of `signoff run` on every
-configuration. Rows not met are listed in `signoff/pending` with their best figure.
+The power stage and the gate drivers' leaf cells are drawn and simulated extracted; every other
+block is schematic with estimated wire loads. Each figure names the bench that made it. The
+efficiency comes from `make sweep-load` on the drawn drivers; the others from the CI run of
+`signoff run` on every configuration at commit fec85ee, made before the drivers were drawn.
+Rows not met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -59,7 +61,7 @@ configuration. Rows not met are listed in `signoff/pending` with their best figu
 | VCL excursion, 100 mV line step | at most 30 mV | 24.8 mV worst | `linestep` bench, extracted stage |
 | largest terminal voltage of any device | at most 5.5 V | 4.70 V | `startup` bench, ff_hot, extracted stage |
 | VCI current, no load | at most 200 uA | 123.8 uA | `noload` bench, tt, extracted stage |
-| efficiency, full load (stretch) | at least 60 % | 53.6 % (missed) | `load` bench, tt, extracted stage |
+| efficiency, full load (stretch), VCI and VCORE | at least 60 % | 49.6 % (missed; 50.5 % counting VCI only) | `load` deck in `make sweep-load` at bcd14ca, tt, 3.0 V, stage and drivers extracted |
 | worst DDVDH-path switch | at most 350 ohm | 305.7 ohm | `stage_ron` bench, ss_hot, extracted |
 
 Every row of the specification that has a bench is met at every corner; the model, the logic's
@@ -72,17 +74,27 @@ doc/datasheet.md has every row at every corner from the same run, misses include
     make typ     # the whole converter at tt: start-up, calibration, full load; prints both rails and their ripple
     make test    # pytest, then signoff run on every configuration in signoff/, then signoff/pending
 
+Every target that simulates the converter or the stage draws the layout first, because the
+drawn cells are simulated extracted; `make typ` on a fresh clone builds the logic and the layout
+before its run.
+
 `make layout drc lvs pex` draws the power stage and the gate drivers' seven leaf cells
 (build/layout/*.gds) and checks them in Magic, the kit's KLayout deck and netgen; `make layout-png` renders doc/layout.png. `make ops`
-stores the converter's operating point at every corner, supply and VCL load in benches/op/
-(generated files, committed with leirapump/ops.py); the load and line-step benches start from
-them, so they must be remade after any change to a cell.
+stores the converter's operating point at every corner, at 2.8, 3.0 and 3.3 V and at 0 and
+50 uA on VCL, and at each corner's own supply at 5 uA, in benches/op/ (28 generated files,
+committed with leirapump/ops.py). The load, line-step and load-sweep benches start from them.
+Each file records a sha256 digest of what made it (the cells, the layout scripts of the drawn
+cells, benches/converter.inc, the store deck and its configuration, the logic and the corners),
+and a bench refuses a point whose digest no longer matches, naming `make ops`.
 
-Three targets run outside CI and their figures are recorded in doc/design_review.rst and
+Four targets run outside CI and their figures are recorded in doc/design_review.rst and
 doc/datasheet.md: `make review` (the whole converter in the design review's cases: disable and
 re-enable, load removed, DDVDH shorted, each supply first), `make blocks` (every block's own
-configuration in benches/blocks/, the inner loops' margins and the biases' start-up included)
-and `make loadstep` (the VCL load step from 5 to 50 uA and back at every corner).
+configuration in benches/blocks/, the inner loops' margins and the biases' start-up included),
+`make loadstep` (the VCL load step from 5 to 50 uA and back at every corner) and
+`make sweep-load` (VCL at 0, 5, 10, 20, 35 and 50 uA with DDVDH at full load, at every corner
+and at 2.8, 3.0 and 3.3 V, each run from the nearest stored point; it writes the table
+doc/load_sweep.md and the plot doc/load_sweep.png).
 
 `make tables` sweeps ngspice into the on-resistance, gm/ID and inverter-delay tables under
 tables/ (generated files, committed with scripts/make_tables.py), and

@@ -5,20 +5,18 @@ about twice VCI and unregulated, and VCL, regulated at -2.40 V. Two 100 pF flyin
 take turns feeding both rails at 2 MHz. Every transistor is a 5 V device of the SKY130 kit, and
 every passive is the kit's MIM capacitor or high-resistance poly.
 
-The power stage (the switch stacks of both capacitors and the DDVDH pre-charge device) is drawn
-and simulated extracted (capacitance only); everything else is schematic with estimated wire
-loads. Every figure below names its bench. Those of the converter and the power stage come from
-one CI run (`bash .ci/run` in a clean clone of commit fec85ee, `signoff run` on both
-configurations in signoff/); those of the inner loops come from `make blocks` on the same cells.
-Figures that miss their limit are marked and stand in `signoff/pending`.
+The power stage (the switch stacks of both capacitors and the DDVDH pre-charge device) and the
+gate drivers' seven leaf cells are drawn and simulated extracted (capacitance only); everything
+else is schematic with estimated wire loads. Every figure below names its bench and run. The
+outputs under load and the load sweep come from `make sweep-load` at commit bcd14ca, on the
+drawn stage and drivers. The whole-converter runs from zero, the amplifier and the power stage
+still show the CI run of commit fec85ee (`bash .ci/run` in a clean clone, `signoff run` on both
+configurations in signoff/), made before the drivers were drawn; the inner loops come from
+`make blocks` on the cells of that run. Figures that miss their limit are marked and stand in
+`signoff/pending`.
 
-The gate drivers' leaf cells were drawn after that run, and the converter's benches now
-simulate them extracted too. One load run at tt, 3.0 V and full load on the drawn drivers
-(from the stored point of commit 82c91fd, ahead of the remade points) gave DDVDH 5.683 V, VCL
--2.402 V, ripple 60.0 and 27.0 mV and efficiency 50.5 % (53.6 % with schematic drivers);
-`startup` at ss_cold gave 22.2 us and 4.23 V of stress and `noload` at ss_cold 30.9 us and
-119.5 uA. The tables below still hold the figures of commit fec85ee until a whole CI run on
-the drawn drivers replaces them.
+With the drivers drawn, one `startup` run at ss_cold gave 22.2 us and 4.23 V of stress and one
+`noload` run at ss_cold 30.9 us and 119.5 uA (commit 8643197).
 
 ## Pins
 
@@ -74,32 +72,77 @@ The load and line-step benches start from operating points stored by `make ops` 
 supply and VCL load (the logic resumes in its run state with the stored trim code); the
 start-up, typ and no-load benches run the whole sequence from all nodes at 0 V.
 
-## Outputs under load (`load` bench, from stored operating points, extracted stage)
+## Outputs under load (`load` deck, from stored operating points, stage and drivers extracted)
 
-Each regulated figure is the worst 500 ns cycle average over the last 10 us of the run (DDVDH its
-lowest, VCL the one farthest from -2.40 V); ripple is the peak to peak over the same window.
+The figures below come from the runs of `make sweep-load` at commit bcd14ca that start from a
+point stored at their own load: the load bench's own deck, length and window, at each corner,
+supply and load of its rows, on the drawn stage and driver cells extracted and the points
+remade with their digests. Each regulated figure is the worst 500 ns cycle average over the last
+10 us of the run (DDVDH its lowest, VCL the one farthest from -2.40 V); ripple is the peak to
+peak over the same window. Efficiency is the output power over the power drawn from VCI and
+VCORE together, with the VCI-only figure beside it.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DDVDH at VCI 2.8 V, full load | at least 4.80 V | 5.281 V | 5.313 V | 5.283 V | 5.241 V |
-| VCL, VCI 2.8 V, no load | -2.472 to -2.328 V | -2.432 V | -2.439 V | -2.430 V | -2.433 V |
-| VCL, VCI 2.8 V, 50 uA | -2.472 to -2.328 V | -2.402 V | -2.401 V | -2.402 V | -2.398 V |
-| VCL, VCI 3.3 V, no load | -2.472 to -2.328 V | -2.433 V | -2.434 V | -2.432 V | -2.428 V |
-| VCL, VCI 3.3 V, 50 uA | -2.472 to -2.328 V | -2.395 V | -2.394 V | -2.402 V | -2.402 V |
-| VCL drift over the window, full load at the corner's VCI | printed | 0.0 mV | 1.2 mV | -2.1 mV | -0.7 mV |
-| DDVDH ripple, full load | at most 150 mV | 60.2 mV | 52.4 mV | 50.5 mV | 68.8 mV |
-| VCL ripple, full load | at most 150 mV | 26.7 mV | 24.0 mV | 25.5 mV | 30.8 mV |
-| efficiency, full load (stretch) | at least 60 % | 53.6 % (missed) | | | |
-| VX at the end of each VCL charge quarter, full load at the corner's VCI | printed | 2.600 to 2.604 V | 2.576 to 2.579 V | 2.608 to 2.611 V | 2.636 to 2.639 V |
-| largest charge sunk by the VB pull-down in a quarter, VCI 2.8 V, full load | printed | 11.4 pC | 6.8 pC | 9.9 pC | 16.0 pC |
-| highest peak of S2's inner node above VCORE, any supply and load | printed | 0.17 V | 0.39 V | 0.29 V | -0.04 V |
-| largest cycle average of current fed into VCORE | printed | -9.8 uA | -8.4 uA | -9.2 uA | -11.7 uA |
+| DDVDH at VCI 2.8 V, full load | at least 4.80 V | 5.283 V | 5.314 V | 5.287 V | 5.243 V |
+| VCL, VCI 2.8 V, no load | -2.472 to -2.328 V | -2.433 V | -2.438 V | -2.434 V | -2.433 V |
+| VCL, VCI 2.8 V, 50 uA | -2.472 to -2.328 V | -2.402 V | -2.402 V | -2.401 V | -2.398 V |
+| VCL, VCI 3.3 V, no load | -2.472 to -2.328 V | -2.432 V | -2.434 V | -2.433 V | -2.428 V |
+| VCL, VCI 3.3 V, 50 uA | -2.472 to -2.328 V | -2.403 V | -2.407 V | -2.401 V | -2.402 V |
+| VCL drift over the window, full load at the corner's VCI | printed | 0.0 mV | 0.9 mV | -1.0 mV | -0.7 mV |
+| DDVDH ripple, full load, worst of 2.8, 3.0 and 3.3 V | at most 150 mV | 61.8 mV | 54.7 mV | 49.4 mV | 67.0 mV |
+| VCL ripple, full load, worst of 2.8, 3.0 and 3.3 V | at most 150 mV | 29.5 mV | 34.3 mV | 22.9 mV | 30.3 mV |
+| efficiency, full load at the corner's VCI (stretch, tt) | at least 60 % | 49.6 % (missed) | 56.5 % | 55.7 % | 39.5 % |
+| the same counting VCI only | printed | 50.5 % | 57.3 % | 56.6 % | 40.1 % |
+| VX at the end of each VCL charge quarter, full load at the corner's VCI | printed | 2.601 to 2.604 V | 2.577 to 2.581 V | 2.607 to 2.609 V | 2.637 to 2.639 V |
+| largest charge sunk by the VB pull-down in a quarter, VCI 2.8 V, full load | printed | 11.2 pC | 6.8 pC | 10.0 pC | 17.0 pC |
+| highest peak of S2's inner node above VCORE, any supply and load | printed | 0.17 V | 0.39 V | 0.29 V | -0.06 V |
+| largest cycle average of current fed into VCORE | printed | -11.0 uA | -9.6 uA | -10.2 uA | -12.9 uA |
 
-At no load VCL rests 28 to 39 mV beyond -2.40 V, where floor packets and skipping balance. At
+At no load VCL rests 28 to 38 mV beyond -2.40 V, where floor packets and skipping balance. At
 full load every VCL packet is delivered (40 in each 10 us window) and the amplifier alone holds
 VCL. The current into VCORE is negative in every run, so S2's inner node, which rises up to
-0.39 V above VCORE at 3.3 V and no load, feeds nothing into it. The efficiency row is read at tt
-and 3.0 V; at 2.8 V the same corner gives 60.1 %.
+0.39 V above VCORE at ss_cold, feeds nothing into it. The efficiency row is read at tt and
+3.0 V; at 2.8 V the same corner gives 55.3 % and at 3.3 V 37.8 % (56.4 and 38.2 % counting VCI
+only), because the VB driver's follower sources each VCL charge quarter's charge from VCI
+(charge_control draws 29.5, 63.2 and 185.0 uA at the three supplies).
+
+### Supply current by block, full load
+
+At each corner's own supply and full load, from the same runs:
+
+| block | tt, 3.0 V | ss_cold, 2.8 V | ss_hot, 2.8 V | ff_hot, 3.3 V |
+|---|---|---|---|---|
+| power stage with its wells, VCI | 316.5 uA | 311.2 uA | 311.8 uA | 324.4 uA |
+| gate drivers and enables, VCI | 66.4 uA | 60.6 uA | 62.9 uA | 79.4 uA |
+| error amplifier, VCI | 8.8 uA | 7.9 uA | 7.6 uA | 10.0 uA |
+| charge_control, VCI | 63.2 uA | 26.4 uA | 27.5 uA | 149.5 uA |
+| VCI total | 454.9 uA | 406.2 uA | 409.8 uA | 563.3 uA |
+| VCORE total | 12.5 uA | 10.8 uA | 11.5 uA | 14.6 uA |
+
+## Load sweep (`make sweep-load`, stage and drivers extracted)
+
+VCL is loaded at 0, 5, 10, 20, 35 and 50 uA with DDVDH at 100 uA, at every corner and at 2.8,
+3.0 and 3.3 V, each run from the stored point nearest in load (12 us from a point at its own
+load, 20 us from a lighter one, 32 us from a heavier one). The full table, with drift, the
+spread of the cycle averages, the packets delivered and the VCI current by block, is in
+doc/load_sweep.md, made with the plot below by `python3 -m leirapump.sweep` from the runs of
+commit bcd14ca (60 points) and the 35 uA points rerun with 32 us at commit 033a809.
+
+![load sweep](load_sweep.png)
+
+- VCL stays inside the 3 % band at every point, from -2.458 V (ss_cold, 3.3 V, 5 uA) to
+  -2.391 V, and no ripple exceeds 62.5 mV on VCL or 67.6 mV on DDVDH.
+- At 0, 5 and 10 uA at every corner, and at 20 uA at ss_cold, VCL runs in a skip cycle: the
+  floor packet carries more charge than the load takes, VCL crosses the skip trip, packets are
+  skipped until it comes back, and 2 to 37 of the 40 packets in the window are delivered. The
+  cycle averages spread over 16 to 31 mV (55 mV at ss_cold, 3.3 V and 5 uA), with a period of
+  about 4.5 us at tt, 3.0 V and 10 uA. This is a limit cycle of the skip regulation, inside the
+  band, and it stands in `signoff/pending` (skip_cycle).
+- At 20 uA elsewhere the demand sits at its floor (VX 2.517 to 2.530 V at tt) and every packet
+  is delivered, so VCL rests about 11 mV beyond -2.40 V with no cycle.
+- Efficiency is lowest between 20 and 35 uA, where VX sits at or near its floor and the follower sources the most
+  (charge_control 220.1 uA at tt and 3.3 V).
 
 ## Whole converter (from zero, extracted stage)
 
@@ -138,7 +181,13 @@ returns to VCI through the stage's sense source, so its current is counted with 
 
 The tt column is a `noload` run on the schematic drivers (commit 705649f) and the ss_cold
 column a `noload` run with the drawn drivers extracted (commit 8643197), both ahead of the CI
-run and each at its corner's own supply.
+run and each at its corner's own supply. With the drawn drivers the drivers' VCI current at tt
+and no load is 59.0 uA (CI at 23c6f0e) against the 36.9 uA above. The rise is the wiring
+capacitance that extraction adds in the seven leaf cells, switched from VCI: at one stored point
+(tt, 3.0 V, 5 uA) the drivers draw 35.9 uA with schematic leaf cells and 61.4 uA extracted, of
+which 6.1 uA is in the shifters and the and and or drivers, 3.9 uA on the bootstrapped drivers'
+drive nodes to the substrate (mostly the met3 bottom plates of the coupling capacitors), and
+13.3 uA in the rest of their wiring (design review, review of the built converter, W3).
 
 The `typ` run's VCL drifts by 0.8 mV over its last 10 us. The stress figure counts every
 transistor, MIM capacitor and poly resistor of the IP over the whole start-up run, first
@@ -254,13 +303,17 @@ down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U
 
 ## Not met
 
-- Efficiency at full load is 53.6 % at tt and 3.0 V against the 60 % stretch goal (CI at fec85ee), and 50.5 % in one load run with the drawn drivers extracted.
+- Efficiency at full load is 49.6 % at tt and 3.0 V, counting VCI and VCORE, against the 60 %
+  stretch goal (50.5 % counting VCI only), with the stage and drivers extracted
+  (`make sweep-load` at commit bcd14ca).
+- At 0 to 10 uA on VCL, and at 20 uA at ss_cold, VCL runs in a skip cycle of 16 to 31 mV of
+  cycle average (55 mV at ss_cold, 3.3 V and 5 uA), inside the 3 % band (`make sweep-load`).
 - The project's own load-step rows (make loadstep, outside CI) miss at tt, ss_hot and ff_hot:
   the cycle-averaged excursion reaches +106.6 mV at ff_hot against 72 mV, because the demand
   winds below its floor at light load.
 - The VB driver's sink and source paths settle in up to 156 and 602 ns against the project's
   125 ns quarter (make blocks).
-- The real-number model, the logic's own bench, reset test and OpenROAD flow, and the drawn
-  drivers and level shifters are not built yet.
+- The real-number model and the logic's own bench, reset test and OpenROAD flow are not built
+  yet.
 
 Each stands in `signoff/pending` with its reason.

@@ -342,3 +342,23 @@ estimated wire loads) or from the extracted power stage.
   was removed. The parked demand was also moved to the floor (0.2 to 6.7 mV of VX above it
   at the four corners, `vb_park`).
 
+
+## make typ stopped on a fresh clone
+
+- Seen: `git clone` then `make typ` stopped at once with "layout of dsdo_stage: there is no file
+  build/layout/dsdo_stage.gds".
+- Cause: the typ target built only the logic, while its configuration simulates the drawn
+  stage and driver cells extracted from build/layout.
+- Fix: typ depends on the layout as well as the logic, like every other target that runs a
+  converter or stage bench.
+
+## Stored operating points not tied to what made them
+
+- Seen: nothing in a file of benches/op/ said which cells, layout scripts, converter.inc or
+  logic it came from, so after a change to any of them the load and line-step benches resumed
+  from a stale state without a word.
+- Fix: `make ops` writes a sha256 digest of those sources into each stored point, and the
+  resume refuses a point whose digest differs from the sources in the tree, naming `make ops`
+  (tests/test_resume.py changes one character of a cell in a copy and sees the refusal, and
+  checks every committed point against the tree). The 28 points were remade at commit
+  bcd14ca with the digest, the 3.0 V points at every corner added for the load sweep.
