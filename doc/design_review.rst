@@ -367,8 +367,9 @@ extracted, each run from the nearest stored point): 60 runs at commit bcd14ca an
      - serious
      - ``typ`` depends on the layout too, as every target that runs a converter or stage
        bench does.
-     - ``make typ`` in a fresh clone with an empty HOME, run to its printed rails (wall time
-       in the table below).
+     - ``make typ`` in a fresh clone of commit 805e20a with an empty HOME: logic and layout
+       built, then DDVDH 5.686 V, VCL -2.399 V, ripple 53.6 and 24.8 mV, in 844 s of wall
+       time while a CI run shared the machine.
    * - W2
      - Efficiency falls with VCI at tt and full load: 55.3, 49.6 and 37.8 % at 2.8, 3.0 and
        3.3 V counting VCI and VCORE (56.4, 50.5 and 38.2 % counting VCI alone). Each VCL
