@@ -45,23 +45,22 @@ first stage.
 ## Results
 
 The power stage and the gate drivers' leaf cells are drawn and simulated extracted; every other
-block is schematic with estimated wire loads. Each figure names the bench that made it. The
-efficiency comes from `make sweep-load` on the drawn drivers; the others from the CI run of
-`signoff run` on every configuration at commit fec85ee, made before the drivers were drawn.
-Rows not met are listed in `signoff/pending` with their best figure.
+block is schematic with estimated wire loads. Each figure names the bench that made it, from
+one CI run of `signoff run` on every configuration (a clean clone of commit 805e20a). Rows not
+met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| DDVDH at 2.8 V, full load | at least 4.80 V | 5.241 V worst | `load` bench, four corners, extracted stage |
-| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.40 V within 3 % | -2.394 to -2.439 V | `load` bench, four corners, extracted stage |
-| DDVDH / VCL ripple, full load | at most 150 mV | 68.8 / 30.8 mV worst | `load` bench, four corners, extracted stage |
-| trimmed offset | within 2 mV | 0.40 mV worst; 1.16 mV worst of 30 samples | `offset` bench, schematic |
+| DDVDH at 2.8 V, full load | at least 4.80 V | 5.243 V worst | `load` bench, four corners, stage and drivers extracted |
+| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.40 V within 3 % | -2.398 to -2.438 V | `load` bench, four corners, stage and drivers extracted |
+| DDVDH / VCL ripple, full load | at most 150 mV | 67.0 / 30.2 mV worst | `load` bench, four corners, stage and drivers extracted |
+| trimmed offset | within 2 mV | 0.40 mV worst; 1.23 mV worst of 30 samples | `offset` bench, schematic |
 | VCL loop phase margin | at least 45 deg | 78.3 deg worst | `amp_ac` bench, averaged stage |
-| enable to both rails within 2 % | at most 40 us | 22.2 us worst | `startup` bench, extracted stage |
-| VCL excursion, 100 mV line step | at most 30 mV | 24.8 mV worst | `linestep` bench, extracted stage |
-| largest terminal voltage of any device | at most 5.5 V | 4.70 V | `startup` bench, ff_hot, extracted stage |
-| VCI current, no load | at most 200 uA | 123.8 uA | `noload` bench, tt, extracted stage |
-| efficiency, full load (stretch), VCI and VCORE | at least 60 % | 49.6 % (missed; 50.5 % counting VCI only) | `load` deck in `make sweep-load` at bcd14ca, tt, 3.0 V, stage and drivers extracted |
+| enable to both rails within 2 % | at most 40 us | 22.2 us worst | `startup` bench, stage and drivers extracted |
+| VCL excursion, 100 mV line step | at most 30 mV | 25.0 mV worst | `linestep` bench, stage and drivers extracted |
+| largest terminal voltage of any device | at most 5.5 V | 4.86 V | `startup` bench, ff_hot, stage and drivers extracted |
+| VCI current, no load | at most 200 uA | 141.1 uA | `noload` bench, tt, stage and drivers extracted |
+| efficiency, full load (stretch), VCI and VCORE | at least 60 % | 49.6 % (missed; 50.5 % counting VCI only) | `load` bench, tt, 3.0 V, stage and drivers extracted |
 | worst DDVDH-path switch | at most 350 ohm | 305.7 ohm | `stage_ron` bench, ss_hot, extracted |
 
 Every row of the specification that has a bench is met at every corner; the model, the logic's

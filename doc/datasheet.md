@@ -8,15 +8,11 @@ every passive is the kit's MIM capacitor or high-resistance poly.
 The power stage (the switch stacks of both capacitors and the DDVDH pre-charge device) and the
 gate drivers' seven leaf cells are drawn and simulated extracted (capacitance only); everything
 else is schematic with estimated wire loads. Every figure below names its bench and run. The
-outputs under load and the load sweep come from `make sweep-load` at commit bcd14ca, on the
-drawn stage and drivers. The whole-converter runs from zero, the amplifier and the power stage
-still show the CI run of commit fec85ee (`bash .ci/run` in a clean clone, `signoff run` on both
-configurations in signoff/), made before the drivers were drawn; the inner loops come from
-`make blocks` on the cells of that run. Figures that miss their limit are marked and stand in
-`signoff/pending`.
-
-With the drivers drawn, one `startup` run at ss_cold gave 22.2 us and 4.23 V of stress and one
-`noload` run at ss_cold 30.9 us and 119.5 uA (commit 8643197).
+converter's, the amplifier's and the power stage's figures come from one CI run (`bash .ci/run`
+in a clean clone of commit 805e20a, `signoff run` on both configurations in signoff/); the load
+sweep comes from `make sweep-load` on the same cells, and the inner loops from `make blocks` on
+the cells of commit fec85ee, before the drivers were drawn. Figures that miss their limit are
+marked and stand in `signoff/pending`.
 
 ## Pins
 
@@ -74,10 +70,11 @@ start-up, typ and no-load benches run the whole sequence from all nodes at 0 V.
 
 ## Outputs under load (`load` deck, from stored operating points, stage and drivers extracted)
 
-The figures below come from the runs of `make sweep-load` at commit bcd14ca that start from a
-point stored at their own load: the load bench's own deck, length and window, at each corner,
-supply and load of its rows, on the drawn stage and driver cells extracted and the points
-remade with their digests. Each regulated figure is the worst 500 ns cycle average over the last
+The figures below come from the `load` bench of the CI run of commit 805e20a, on the drawn stage
+and driver cells extracted and from the points remade with their digests. The runs of
+`make sweep-load` at commit bcd14ca that start from a point stored at their own load are the
+same simulations and gave the same figures; the full-load figures at 3.0 V and the block
+currents are read from them. Each regulated figure is the worst 500 ns cycle average over the last
 10 us of the run (DDVDH its lowest, VCL the one farthest from -2.40 V); ripple is the peak to
 peak over the same window. Efficiency is the output power over the power drawn from VCI and
 VCORE together, with the VCI-only figure beside it.
@@ -149,16 +146,16 @@ commit bcd14ca (60 points) and the 35 uA points rerun with 32 us at commit 033a8
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | enable to both rails within 2 % | at most 40 us | 19.9 us | 22.2 us | 21.2 us | 20.9 us | `startup` |
-| DDVDH at the end of start-up | at least 4.80 V | 5.685 V | 5.315 V | 5.288 V | 6.244 V | `startup` |
-| VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | -2.400 V | -2.400 V | -2.399 V | `startup` |
-| largest voltage between two terminals of any device | at most 5.5 V | 4.46 V | 4.26 V | 4.24 V | 4.70 V | `startup` |
-| VCL excursion, 100 mV VCI step in 1 us | at most 30 mV | 24.8 mV | 17.9 mV | 19.8 mV | 21.9 mV | `linestep` |
-| VCI current, no load, 3.0 V | at most 200 uA | 123.8 uA | 97.9 uA | 104.7 uA | 161.7 uA | `noload` |
-| unloaded start-up, enable to both rails within 2 % | at most 40 us | 22.4 us | 34.0 us | 23.5 us | 21.1 us | `noload` |
-| VCL after an unloaded start-up | -2.472 to -2.328 V | -2.430 V | -2.430 V | -2.432 V | -2.428 V | `noload` |
-| S4 off source-gate voltage, no load | printed | 0.019 V | 0.015 V | 0.014 V | 0.024 V | `noload` |
-| S6 off gate-source voltage, no load | printed | -0.524 V | -0.328 V | -0.324 V | -0.813 V | `noload` |
-| DDVDH, start-up and full load | at least 4.80 V | 5.685 V | | | | `typ` |
+| DDVDH at the end of start-up | at least 4.80 V | 5.687 V | 5.317 V | 5.290 V | 6.246 V | `startup` |
+| VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | -2.399 V | -2.400 V | -2.399 V | `startup` |
+| largest voltage between two terminals of any device | at most 5.5 V | 4.42 V | 4.23 V | 4.20 V | 4.86 V | `startup` |
+| VCL excursion, 100 mV VCI step in 1 us | at most 30 mV | 24.1 mV | 20.9 mV | 25.0 mV | 21.0 mV | `linestep` |
+| VCI current, no load, 3.0 V | at most 200 uA | 141.1 uA | 119.5 uA | 125.1 uA | 188.1 uA | `noload` |
+| unloaded start-up, enable to both rails within 2 % | at most 40 us | 25.6 us | 30.9 us | 25.7 us | 21.5 us | `noload` |
+| VCL after an unloaded start-up | -2.472 to -2.328 V | -2.431 V | -2.440 V | -2.432 V | -2.428 V | `noload` |
+| S4 off source-gate voltage, no load | printed | 0.050 V | 0.043 V | 0.040 V | 0.055 V | `noload` |
+| S6 off gate-source voltage, no load | printed | -0.465 V | -0.274 V | -0.283 V | -0.731 V | `noload` |
+| DDVDH, start-up and full load | at least 4.80 V | 5.686 V | | | | `typ` |
 | VCL, start-up and full load | -2.472 to -2.328 V | -2.399 V | | | | `typ` |
 
 The no-load current is limited at tt only; the other corners are printed at their own supply.
@@ -169,30 +166,28 @@ Zero-volt sense sources in the top level split each supply by block, and the `no
 prints them beside the total, which their sum must match within 1 %. The DDVDH output capacitor
 returns to VCI through the stage's sense source, so its current is counted with the stage.
 
-| block | VCI, tt | VCI, ss_cold | VCORE, tt | VCORE, ss_cold |
+| block | VCI, tt | VCI, ss_cold | VCI, ss_hot | VCI, ff_hot |
 |---|---|---|---|---|
-| power stage with its wells | 36.3 uA | 30.5 uA | 0.0 uA | 0.0 uA |
-| gate drivers and enables | 36.9 uA | 54.2 uA | 0.6 uA | 1.2 uA |
-| error amplifier | 8.8 uA | 7.9 uA | 0.0 uA | 0.0 uA |
-| charge_control (VB driver, floor, skip) | 41.6 uA | 26.8 uA | 0.0 uA | 0.0 uA |
-| clock generator | | | 9.3 uA | 8.4 uA |
-| calibration logic (output buffers) | | | 0.0 uA | 0.0 uA |
-| total | 123.6 uA | 119.5 uA | 9.9 uA | 9.6 uA |
+| power stage with its wells | 35.1 uA | 30.5 uA | 31.9 uA | 42.0 uA |
+| gate drivers and enables | 59.0 uA | 54.2 uA | 55.6 uA | 70.4 uA |
+| error amplifier | 8.8 uA | 7.9 uA | 7.6 uA | 10.0 uA |
+| charge_control (VB driver, floor, skip) | 38.2 uA | 26.8 uA | 30.0 uA | 65.6 uA |
+| total | 141.1 uA | 119.5 uA | 125.1 uA | 188.1 uA |
+| VCORE total (clock generator) | 11.1 (9.8) uA | 9.6 (8.4) uA | 10.3 (9.0) uA | 13.2 (11.6) uA |
 
-The tt column is a `noload` run on the schematic drivers (commit 705649f) and the ss_cold
-column a `noload` run with the drawn drivers extracted (commit 8643197), both ahead of the CI
-run and each at its corner's own supply. With the drawn drivers the drivers' VCI current at tt
-and no load is 59.0 uA (CI at 23c6f0e) against the 36.9 uA above. The rise is the wiring
-capacitance that extraction adds in the seven leaf cells, switched from VCI: at one stored point
-(tt, 3.0 V, 5 uA) the drivers draw 35.9 uA with schematic leaf cells and 61.4 uA extracted, of
-which 6.1 uA is in the shifters and the and and or drivers, 3.9 uA on the bootstrapped drivers'
-drive nodes to the substrate (mostly the met3 bottom plates of the coupling capacitors), and
-13.3 uA in the rest of their wiring (design review, review of the built converter, W3).
+Each column is at its corner's own supply. On VCORE the rest is the drivers' shifters (1.2 to
+1.5 uA); the stage, the amplifier, charge_control and the logic's output buffers draw under
+0.01 uA. With the schematic drivers the drivers drew 36.9 uA at tt (commit 705649f). The rise
+to 59.0 uA is the wiring capacitance that extraction adds in the seven leaf cells, switched from
+VCI: at one stored point (tt, 3.0 V, 5 uA) the drivers draw 35.9 uA with schematic leaf cells
+and 61.4 uA extracted, of which 6.1 uA is in the shifters and the and and or drivers, 3.9 uA on
+the bootstrapped drivers' drive nodes to the substrate (mostly the met3 bottom plates of the
+coupling capacitors), and 13.3 uA in the rest of their wiring (design review, review of the
+built converter, W3).
 
 The `typ` run's VCL drifts by 0.8 mV over its last 10 us. The stress figure counts every
 transistor, MIM capacitor and poly resistor of the IP over the whole start-up run, first
-transfers included. The line-step excursion is read on the raw rail, ripple included; the
-cycle average moves by about 6 mV. Released without load, VCL passes -2.472 V for about 2 us
+transfers included. The line-step excursion is read on the raw rail, ripple included. Released without load, VCL passes -2.472 V for about 2 us
 (-2.48 V at tt) and comes back on the divider's current, which sets the unloaded start-up time
 at ss_cold (listed).
 
@@ -204,9 +199,9 @@ at ss_cold (listed).
 | offset before the trim (mid code) | printed | 0.31 mV | 0.29 mV | -0.12 mV | 0.41 mV | `offset` |
 | code found | | 16 | 16 | 16 | 16 | `offset` |
 | offset after trim, 30 mismatch samples at tt | within 2 mV each | -1.23 to +1.12 mV, none outside | | | | `offset` |
-| offset after the search from the high rail | within 2 mV | 0.31 mV | 0.30 mV | -0.12 mV | 0.40 mV | `offset_high` |
+| offset after the search from the high rail | within 2 mV | 0.31 mV | 0.29 mV | -0.12 mV | 0.40 mV | `offset_high` |
 | code found from the high rail | | 16 | 16 | 16 | 16 | `offset_high` |
-| best code of a slow trim sweep, its offset | within 2 mV | 16, 0.33 mV | 16, 0.29 mV | | | `trim_sweep` |
+| best code of a slow trim sweep, its offset | within 2 mV | 16, 0.33 mV | 16, 0.29 mV | 16, -0.09 mV | 16, 0.44 mV | `trim_sweep` |
 | VCL loop phase margin | at least 45 deg | 78.3 deg | 80.0 deg | 82.9 deg | 78.7 deg | `amp_ac` |
 | VCL loop crossover | | 24.6 kHz | 23.0 kHz | 16.0 kHz | 24.9 kHz | `amp_ac` |
 
@@ -217,10 +212,9 @@ voltage at which the amplifier's output stops moving, from its slopes at +4 and 
 search runs from both rails: `offset` holds the tap at -0.3 V for 12 us before the enable, so
 the output starts near ground, and `offset_high` at +0.8 V, where the divider holds it while VCL
 is still at 0 V, so it starts near VCI. `trim_sweep` drives all 32 codes into the amplifier in
-normal operation and reads the offset at each the same way. The rows of `offset_high` and
-`trim_sweep` above come from runs on the schematic at commit 705649f (tt and ss_cold, and
-`offset_high` at all four corners), ahead of the CI run, and so do the mismatch figures: over
-30 samples at tt the codes from both rails agree in every sample, and the search ends on the
+normal operation and reads the offset at each the same way. The comparison of the
+codes over 30 mismatch samples comes from runs on the schematic at commit 705649f, ahead of the
+CI run: at tt the codes from both rails agree in every sample, and the search ends on the
 sweep's best code in 25 and one code away in 5 (residual up to 1.22 mV, listed).
 
 ## Inner loops and biases (`benches/blocks/loops.toml`, `make blocks`, schematic)

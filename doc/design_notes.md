@@ -362,3 +362,14 @@ estimated wire loads) or from the extracted power stage.
   (tests/test_resume.py changes one character of a cell in a copy and sees the refusal, and
   checks every committed point against the tree). The 28 points were remade at commit
   bcd14ca with the digest, the 3.0 V points at every corner added for the load sweep.
+
+## Load sweep at 35 uA read from a rail still moving
+
+- Seen: `make sweep-load` at commit bcd14ca, the 35 uA points started from the 50 uA stored
+  points and run for 20 us: VCL drifted by 8 to 13 mV across the 10 us window at every corner,
+  with the cycle averages' spread equal to the drift, so the rail was still unwinding rather
+  than cycling.
+- Cause: from a heavier load the demand comes down at the loop's own pace, about 6 us of time
+  constant at tt, and 10 us of settling was too short.
+- Fix: a sweep run from a heavier stored point lasts 32 us. Rerun at commit 033a809, the twelve
+  35 uA points drift by at most 3.4 mV (ss_hot, 3.3 V).
