@@ -14,13 +14,11 @@ SUPPLIES = (2.8, 3.0, 3.3)
 LOADS_UA = (0, 5, 10, 20, 35, 50)
 LOAD = re.compile(r"(\d+(?:\.\d+)?)(u?)")
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-WANTED = ("vcl_mean_v", "vcl_v", "vcl_ripple_mv", "vcl_drift_mv", "vcl_cycle_spread_mv", "vcl_packets",
-          "ddvdh_v", "ddvdh_ripple_mv", "efficiency_pct", "efficiency_vci_pct", "ivci_ua", "ivcore_ua",
-          "ivci_stage_ua", "ivci_drivers_ua", "ivci_amp_ua", "ivci_control_ua")
 
 # TABLE
-COLUMNS = (("corner", None, None), ("VCI (V)", None, None), ("VCL load (uA)", None, None),
-           ("VCL mean (V)", "vcl_mean_v", "{:.4f}"), ("VCL worst cycle (V)", "vcl_v", "{:.4f}"),
+# Each point's corner, supply and load, then the figures that its run must print
+POINT_TITLES = ("corner", "VCI (V)", "VCL load (uA)")
+COLUMNS = (("VCL mean (V)", "vcl_mean_v", "{:.4f}"), ("VCL worst cycle (V)", "vcl_v", "{:.4f}"),
            ("VCL ripple (mV)", "vcl_ripple_mv", "{:.1f}"), ("VCL drift (mV)", "vcl_drift_mv", "{:+.1f}"),
            ("cycle spread (mV)", "vcl_cycle_spread_mv", "{:.1f}"), ("VCL packets", "vcl_packets", "{:.0f}"),
            ("DDVDH (V)", "ddvdh_v", "{:.3f}"), ("DDVDH ripple (mV)", "ddvdh_ripple_mv", "{:.1f}"),
@@ -28,6 +26,7 @@ COLUMNS = (("corner", None, None), ("VCI (V)", None, None), ("VCL load (uA)", No
            ("VCI (uA)", "ivci_ua", "{:.1f}"), ("VCORE (uA)", "ivcore_ua", "{:.1f}"),
            ("stage (uA)", "ivci_stage_ua", "{:.1f}"), ("drivers (uA)", "ivci_drivers_ua", "{:.1f}"),
            ("amplifier (uA)", "ivci_amp_ua", "{:.1f}"), ("control (uA)", "ivci_control_ua", "{:.1f}"))
+WANTED = tuple(name for _, name, _ in COLUMNS)
 
 
 def point(folder_name):
@@ -90,14 +89,14 @@ def collect(*runs):
 
 
 def table(records):
-    lines = ["| " + " | ".join(title for title, _, _ in COLUMNS) + " |",
-             "|" + "---|" * len(COLUMNS)]
+    titles = POINT_TITLES + tuple(title for title, _, _ in COLUMNS)
+    lines = ["| " + " | ".join(titles) + " |", "|" + "---|" * len(titles)]
     for corner in CORNERS:
         for vdd in SUPPLIES:
             for load in LOADS_UA:
                 found = records[(corner, vdd, load)]
                 cells = [corner, f"{vdd:.1f}", f"{load:g}"]
-                cells += [form.format(found[name]) for _, name, form in COLUMNS[3:]]
+                cells += [form.format(found[name]) for _, name, form in COLUMNS]
                 lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
