@@ -168,7 +168,6 @@ def main(argv=None):
     env = signoff_environment()
     ivcl = os.environ.get("SIGNOFF_IVCL")
     folder = Path(env["dir"])
-    stop = None
     if bench == "sweep_load":
         # the load deck from the nearest stored load, run longer where the load differs
         if ivcl is None:
