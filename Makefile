@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 GATE_CELLS := $(wildcard cells/gate_*.spice)
 
-.PHONY: all rtl tables typ test pytest signoff stress-save ops review blocks loadstep sweep-load pumplag crossings layout drc lvs pex layout-png clean
+.PHONY: all rtl logic-flow tables typ test pytest signoff stress-save ops review blocks loadstep sweep-load pumplag crossings model model-sweep calibration noise startup-png layout drc lvs pex layout-png clean
 
 all: rtl
 
@@ -14,6 +14,11 @@ rtl: build/rtl/cal_logic.vvp
 build/rtl/cal_logic.vvp: rtl/cal_logic.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# CALIBRATION LOGIC FLOW
+# The stock OpenROAD flow on sky130hd at the slow and fast corners, rebuilt in build/flow.
+logic-flow:
+	$(PYTHON) -m leirapump.flow
 
 # LAYOUT
 # The drawn power stage and gate drivers. Magic draws the kit's devices at build time; gdstk places and wires them.
@@ -89,6 +94,7 @@ loadstep: rtl layout
 # VCL at 0 to 50 uA with DDVDH at full load, at every corner and at 2.8, 3.0 and 3.3 V, outside
 # CI; each run starts from the nearest stored point. The table and plot in doc/ are made from it.
 SWEEP_JOBS ?= 7
+SWEEP_RUNS ?= build/sweep_load
 
 sweep-load: rtl layout
 	$(SIGNOFF) sim benches/sweep_load.toml sweep_load --corner tt,ss_cold,ss_hot,ff_hot --out build/sweep_load -j $(SWEEP_JOBS)
@@ -99,6 +105,42 @@ sweep-load: rtl layout
 # The pump's own lag from VB to VCL at every corner, from the full-load stored points, outside CI.
 pumplag: rtl layout
 	$(SIGNOFF) run benches/pumplag.toml
+
+# MODEL
+# The real-number model fitted from block runs and compared with the transistor converter at
+# full load from its stored point, at every corner (the model bench of CI).
+model: rtl layout
+	$(SIGNOFF) sim signoff/leira_pump.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/model -j 4
+
+# The model over DDVDH and VCL loads from 0 to 100 uA at every corner, outside CI, with the table
+# in doc/ and the plot of VCL and efficiency beside the transistor load sweep's points.
+model-sweep: rtl layout
+	$(SIGNOFF) sim benches/model_sweep.toml model_sweep --corner tt,ss_cold,ss_hot,ff_hot --out build/model_sweep -j 4
+	$(PYTHON) -m leirapump.model_sweep --table build/model_sweep doc/model_efficiency.md
+	$(MATPLOTLIB)
+	$(PYTHON) -m leirapump.plots loads doc/loads.png build/model_sweep $(SWEEP_RUNS)
+
+# CALIBRATION OVER MISMATCH
+# The offset bench's 30 mismatch samples at tt give the untrimmed spread and the trim step; 1,000
+# drawn offsets then run through the logic and the model, and the same samples of trim_sweep put
+# the sweep's best code beside the found one. Outside CI; the table and plot are in doc/.
+calibration: rtl
+	$(SIGNOFF) sim signoff/leira_pump.toml offset --corner tt --samples 30 --out build/calibration/offset -j 2
+	$(SIGNOFF) sim signoff/leira_pump.toml trim_sweep --corner tt --samples 30 --out build/calibration/trim_sweep -j 2
+	$(MATPLOTLIB)
+	$(PYTHON) -m leirapump.calibration build/calibration/offset build/calibration/trim_sweep doc/calibration.md doc/calibration.png
+
+# VCL NOISE
+# An estimate from .noise of the amplifier, the VB driver and the divider around the averaged
+# stage, at every corner, outside CI.
+noise:
+	$(SIGNOFF) sim benches/noise/noise.toml vcl_noise --corner tt,ss_cold,ss_hot,ff_hot --out build/noise -j 4
+
+# START-UP PLOT
+# Both rails through start-up at every corner, from the startup runs of the last make signoff.
+startup-png:
+	$(MATPLOTLIB)
+	$(PYTHON) -m leirapump.plots startup doc/startup.png build/signoff/leira_pump
 
 # WHOLE CONVERTER AT TYPICAL
 typ: rtl layout

@@ -36,9 +36,11 @@ First review of the plan
        ``trim_sweep`` reads the offset at all 32 codes (runs on the schematic at commit
        705649f): from the high rail 0.31, 0.30, -0.12 and 0.40 mV, code 16 at the four
        corners; sweep code 16 at tt and ss_cold (0.33 and 0.29 mV). Over 30 samples at tt both
-       rails find the same code in every sample, the search ends on the sweep's best code in
-       25 and one code away in 5 (up to 1.22 mV, listed as ``cal_decision``), and the trimmed
-       offset runs from -1.23 to +1.12 mV.
+       rails find the same code in every sample. ``make calibration`` runs ``offset`` and
+       ``trim_sweep`` on the same 30 samples and sets the codes side by side
+       (doc/calibration.md): the search ends on the sweep's best code in 25 and one code away
+       in 5 (up to 1.22 mV, listed as ``cal_decision``), and the trimmed offset runs from
+       -1.23 to +1.12 mV.
    * - R2
      - A source-only VB driver cannot sink the 14 to 19 pC that each VCL charge quarter
        must sink at slow corners, 2.8 V and full load; VCL ends near -2.29 V and VX follows
@@ -129,9 +131,12 @@ First review of the plan
    * - B3
      - The doubler draws its DDVDH load twice from VCI; efficiency is about 45 %.
      - moderate
-     - Budget corrected; the stretch row stays unmet.
+     - Budget corrected; the model's input current counts the DDVDH load twice; the stretch row
+       stays unmet.
      - ``load`` bench efficiency figure at tt and 3.0 V: 53.6 % (stretch row, missed); 60.1 % at
-       tt and 2.8 V.
+       tt and 2.8 V. With the drivers drawn (CI at 805e20a) 49.6 %. The ``model`` bench prints
+       the model's VCI current beside the transistors' at full load: 469.5 against 454.9 uA at
+       tt, 406.2 against 406.2 uA at ss_cold (CI at CI_COMMIT).
    * - B4
      - An undervoltage detector at VCI - 1 V never releases at ss_cold with load.
      - serious

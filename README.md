@@ -39,14 +39,15 @@ first stage.
 | error_amp | cells/error_amp.spice | two-stage Miller amplifier, 5-bit unit-cell trim DAC, calibration preamplifier and StrongARM latch |
 | charge_control | cells/charge_control.spice | push-pull VB driver (follower and pull-down, class AB), demand from a replica of the amplifier's park level, VX floor servo, VB clamp, skip comparator on the tap with its trip set by a floor flag on the demand |
 | vcl_divider | cells/vcl_divider.spice | 1.2 Mohm and 2.4 Mohm of res_high_po |
-| cal_logic | rtl/cal_logic.sv, cells/cal_logic.spice | start-up calibration, run through ngspice's d_cosim with Icarus and real 1.8 V buffers |
+| cal_logic | rtl/cal_logic.sv, cells/cal_logic.spice, flow/ | start-up calibration, run through ngspice's d_cosim with Icarus and real 1.8 V buffers; flow/ holds its OpenROAD configuration and SDC |
+| model | rtl/model/leira_pump_model.sv, rtl/model/error_amp_model.sv | real-number model of the converter per quarter of the pump cycle, with the amplifier's offset, trim and latch, around the real cal_logic |
 | leira_pump | cells/leira_pump.spice | top level with the 100 pF and 300 pF MIM capacitors (the DDVDH one returned to VCI) and wire-load estimates |
 
 ## Results
 
 The power stage and the gate drivers' leaf cells are drawn and simulated extracted; every other
 block is schematic with estimated wire loads. Each figure names the bench that made it, from
-one CI run of `signoff run` on every configuration (a clean clone of commit 805e20a). Rows not
+one CI run of `signoff run` on every configuration (a clean clone of commit CI_COMMIT). Rows not
 met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |
@@ -62,9 +63,12 @@ met are listed in `signoff/pending` with their best figure.
 | VCI current, no load | at most 200 uA | 141.1 uA | `noload` bench, tt, stage and drivers extracted |
 | efficiency, full load (stretch), VCI and VCORE | at least 60 % | 49.6 % (missed; 50.5 % counting VCI only) | `load` bench, tt, 3.0 V, stage and drivers extracted |
 | worst DDVDH-path switch | at most 350 ohm | 305.7 ohm | `stage_ron` bench, ss_hot, extracted |
+| model VCL less transistor VCL, full load | at most 20 mV | 1.49 mV worst | `model` bench, four corners, model against the extracted converter |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 of 312 cases / 0 | `logic` bench, RTL in Icarus around the amplifier's model |
+| logic after the OpenROAD flow: violations, setup / hold slack slow, fast | 0, at least 0 | 0; 9.25 / 0.154 ns, 9.80 / 0.157 ns | `flow` bench, sky130hd, 5 % derate |
 
-Every row of the specification that has a bench is met at every corner; the model, the logic's
-own bench and reset test and the OpenROAD flow are not built yet and stand in `signoff/pending`.
+Every row of the specification is met at every corner except the efficiency stretch row, which
+stands in `signoff/pending` with the other open items of the project.
 
 doc/datasheet.md has every row at every corner from the same run, misses included.
 
@@ -95,6 +99,15 @@ configuration in benches/blocks/, the inner loops' margins and the biases' start
 and at 2.8, 3.0 and 3.3 V, each run from the nearest stored point; it writes the table
 doc/load_sweep.md and the plot doc/load_sweep.png).
 
+`make model` runs the model bench at every corner, and `make model-sweep` runs the fitted model
+over both rails' loads (doc/model_efficiency.md, doc/loads.png). `make calibration` runs the
+offset and trim-sweep benches for 30 mismatch samples and 1,000 drawn offsets through the logic
+and the amplifier's model (doc/calibration.md, doc/calibration.png). `make noise` estimates the
+noise of VCL from .noise of the amplifier, the VB driver and the divider. `make logic-flow`
+takes the calibration logic through the stock OpenROAD flow in build/flow. `make startup-png`
+plots both rails through start-up from the last `make signoff`. These run outside CI, and their
+results are in doc/datasheet.md.
+
 `make tables` sweeps ngspice into the on-resistance, gm/ID and inverter-delay tables under
 tables/ (generated files, committed with scripts/make_tables.py), and
 `python size.py --switch 500` sizes a two-device stack for 500 ohm at ss_cold and 2.8 V from them
@@ -107,11 +120,13 @@ device, gate drive and corner).
   in signoff/; only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that every
   failing item is on the pending list, which `make test` prints.
 - ngspice 45 with its XSPICE d_cosim and Icarus (ivlng) libraries, Icarus Verilog, the SKY130
-  PDK under `$PDK_ROOT`, GNU make, patch, Python 3 with pytest. `.ci/run` installs what comes
-  from Debian and PyPI.
+  PDK under `$PDK_ROOT`, OpenROAD, Yosys (with read_slang) and OpenROAD-flow-scripts under
+  `$FLOW_HOME`, GNU make, patch, Python 3 with pytest, NumPy, gdstk and matplotlib. `.ci/run`
+  installs what comes from Debian and PyPI.
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan, with the run that covers each.
 - doc/design_notes.md: design failures met on the way, with cause and fix.
-- doc/datasheet.md: figures per corner.
+- doc/datasheet.md: pins, every row at every corner with its margin, the model, the logic and its flow, the calibration, noise and plots.
+- doc/calibration.md, doc/load_sweep.md, doc/model_efficiency.md: generated tables of the sweeps outside CI.

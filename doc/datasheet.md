@@ -8,11 +8,11 @@ every passive is the kit's MIM capacitor or high-resistance poly.
 The power stage (the switch stacks of both capacitors and the DDVDH pre-charge device) and the
 gate drivers' seven leaf cells are drawn and simulated extracted (capacitance only); everything
 else is schematic with estimated wire loads. Every figure below names its bench and run. The
-converter's, the amplifier's and the power stage's figures come from one CI run (`bash .ci/run`
-in a clean clone of commit 805e20a, `signoff run` on both configurations in signoff/); the load
-sweep comes from `make sweep-load` on the same cells, and the inner loops from `make blocks` on
-the cells of commit fec85ee, before the drivers were drawn. Figures that miss their limit are
-marked and stand in `signoff/pending`.
+converter's, the amplifier's, the model's, the logic's and the power stage's figures come from
+one CI run (`bash .ci/run` in a clean clone of commit CI_COMMIT, `signoff run` on both
+configurations in signoff/); the load sweep comes from `make sweep-load` on the same cells, and
+the inner loops from `make blocks` on the cells of commit fec85ee, before the drivers were
+drawn. Figures that miss their limit are marked and stand in `signoff/pending`.
 
 ## Pins
 
@@ -41,6 +41,44 @@ Full load is 100 uA from DDVDH and 50 uA from VCL (a resistor that draws 50 uA a
 bench supplies each input through a real source impedance (1 ohm on VCI and VCORE, 100 ohm on
 VREF, clk and en).
 
+## Specification summary
+
+Every row of the specification, worst over the four corners (and over the row's supplies and
+loads), from the CI run named in the introduction. "Extracted" means the power stage and the
+gate drivers' leaf cells extracted with every other block schematic; "schematic" means blocks
+that are not drawn; "model" means the real-number model. The tables further down give every
+corner.
+
+| row | limit | worst | where | margin | from | bench |
+|---|---|---|---|---|---|---|
+| DDVDH at 2.8 V, full load | at least 4.80 V | 5.243 V | ff_hot | 0.443 V | extracted | `load` |
+| VCL, 2.8 and 3.3 V, 0 and 50 uA | -2.472 to -2.328 V | -2.438 V | ss_cold, 2.8 V, 0 uA | 34 mV | extracted | `load` |
+| DDVDH ripple, full load | at most 150 mV | 67.0 mV | ff_hot | 83 mV | extracted | `load` |
+| VCL ripple, full load | at most 150 mV | 30.2 mV | ff_hot | 120 mV | extracted | `load` |
+| efficiency, full load, tt (stretch) | at least 60 % | 49.6 % | tt | missed by 10.4 points | extracted | `load` |
+| trimmed offset | within 2 mV | 0.40 mV | ff_hot | 1.60 mV | schematic | `offset` |
+| trimmed offset, 30 mismatch samples | within 2 mV | -1.23 mV | tt, sample 6 | 0.77 mV | schematic | `offset` |
+| VCL loop phase margin | at least 45 deg | 78.3 deg | tt | 33.3 deg | schematic, averaged stage | `amp_ac` |
+| VCL excursion, 100 mV line step | at most 30 mV | 25.0 mV | ss_hot | 5.0 mV | extracted | `linestep` |
+| VCI current, no load, tt | at most 200 uA | 141.1 uA | tt | 58.9 uA | extracted | `noload` |
+| enable to both rails within 2 % | at most 40 us | 22.2 us | ss_cold | 17.8 us | extracted | `startup` |
+| DDVDH at the end of start-up | at least 4.80 V | 5.290 V | ss_hot | 0.490 V | extracted | `startup` |
+| VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | ff_hot | 71 mV | extracted | `startup` |
+| largest terminal voltage of any device | at most 5.5 V | 4.86 V | ff_hot | 0.64 V | extracted | `startup` |
+| DDVDH, whole converter at typical | at least 4.80 V | 5.686 V | tt | 0.886 V | extracted | `typ` |
+| VCL, whole converter at typical | -2.472 to -2.328 V | -2.399 V | tt | 71 mV | extracted | `typ` |
+| model VCL less transistor VCL, full load | at most 20 mV | 1.49 mV | ss_cold | 18.5 mV | model against extracted | `model` |
+| logic bench failures | 0 | 0 | | | RTL around the model | `logic` |
+| unknown outputs after reset | 0 | 0 | | | RTL, Icarus | `logic` |
+| routing and DRC violations of the logic | 0 | 0 | | | OpenROAD flow | `flow` |
+| setup / hold slack, slow corner | at least 0 | 9.25 / 0.154 ns | | 0.154 ns | OpenROAD flow | `flow` |
+| setup / hold slack, fast corner | at least 0 | 9.80 / 0.157 ns | | 0.157 ns | OpenROAD flow | `flow` |
+| unloaded start-up (project row) | at most 40 us | 30.9 us | ss_cold | 9.1 us | extracted | `noload` |
+| VCL after an unloaded start-up (project row) | -2.472 to -2.328 V | -2.440 V | ss_cold | 32 mV | extracted | `noload` |
+| trimmed offset, search from the high rail (project row) | within 2 mV | 0.40 mV | ff_hot | 1.60 mV | schematic | `offset_high` |
+| best offset of the 32-code sweep (project row) | within 2 mV | 0.44 mV | ff_hot | 1.56 mV | schematic | `trim_sweep` |
+| worst DDVDH-path switch (power stage) | at most 350 ohm | 305.7 ohm | ss_hot | 44.3 ohm | extracted | `stage_ron` |
+
 ## Regulation
 
 VCL is set in the charge quarter before each VCL transfer, where the VB driver holds the
@@ -63,6 +101,14 @@ The calibration logic counts 8 MHz clock cycles from the enable:
 | DDVDH start | 24 | pump on, VCL held off, amplifier parked at its lowest demand |
 | VCL release | 24 | VCL packets from the VX floor; skipping allowed after 8 cycles |
 | run | | amplifier let go, ready high |
+
+With the 3-cycle synchroniser delay the search ends 12.4 us after the enable, DDVDH starts
+then and VCL is released 3 us later; both rails are within 2 % 19.9 to 22.2 us after the enable
+(`startup` bench, below). The plot shows both rails from all nodes at 0 V with full load on
+both from the start, enable at 2 us, made by `make startup-png` from the `startup` runs of the
+CI run.
+
+![both rails through start-up](startup.png)
 
 The load and line-step benches start from operating points stored by `make ops` at each corner,
 supply and VCL load (the logic resumes in its run state with the stored trim code); the
@@ -141,6 +187,82 @@ commit bcd14ca (60 points) and the 35 uA points rerun with 32 us at commit 033a8
 - Efficiency is lowest between 20 and 35 uA, where VX sits at or near its floor and the follower sources the most
   (charge_control 220.1 uA at tt and 3.3 V).
 
+## Model (`model` bench, `make model`)
+
+rtl/model/leira_pump_model.sv is a real-number SystemVerilog model of the converter. It steps
+one 125 ns quarter at a time: in each quarter a flying capacitor relaxes toward its target
+through its path's resistance for the 115 ns on-time, with the series capacitance in a transfer
+onto an output capacitor, which gives the charge of each packet (the steady state of this is the
+analysis of "Liquid Crystal Display (LCD) Supplied by Highly Integrated Dual-Side Dual-Output
+Switched-Capacitor DC-DC Converter With Only Two Flying Capacitors", Section III-B). The
+amplifier integrates the tap less its trimmed residual into VX, which stops at VX_min, the skip
+comparator reads the tap before each VCL charge, and the real rtl/cal_logic.sv runs the start-up
+around the amplifier's model, so the model finds its own trim code. VCI is counted as the
+circuit draws it: the DDVDH charge quarter refills the capacitor through S1, the DDVDH transfer
+draws its packet through S3, a VCL charge quarter draws only when it raises the capacitor, and
+the drive, the stage's plates and wells and the biases add their currents.
+
+The `model` bench fits the model at each corner from block runs through the corner's netlist:
+the four switch paths at their real gate drive and the divider (DC), the stage with its clock,
+drivers and flying capacitors running with DDVDH, VCL and VB held by sources at two levels each
+(output conductance to each rail and the drivers' currents), and the amplifier with
+charge_control (offset at code 16, trim step, integrator gain, VX floor, bias currents). It
+then runs the model and the transistor converter at full load at the corner's own VCI, the
+latter from its stored operating point, and compares the two over the same last 10 us. CI runs
+it at every corner; the figures below are from the `model` bench of the CI run named in the
+introduction, on the drawn stage and drivers, extracted.
+
+| figure | tt, 3.0 V | ss_cold, 2.8 V | ss_hot, 2.8 V | ff_hot, 3.3 V |
+|---|---|---|---|---|
+| model VCL less transistor VCL (limit 20 mV) | 1.26 mV | 1.49 mV | 0.19 mV | 1.02 mV |
+| VCL, model / transistor | -2.3991 / -2.4003 V | -2.3991 / -2.4006 V | -2.4004 / -2.4006 V | -2.3991 / -2.4002 V |
+| DDVDH, model / transistor | 5.693 / 5.686 V | 5.325 / 5.317 V | 5.301 / 5.289 V | 6.251 / 6.246 V |
+| VCI current, model / transistor | 469.5 / 454.9 uA | 406.2 / 406.2 uA | 408.2 / 409.8 uA | 572.7 / 563.3 uA |
+| efficiency, model / transistor | 48.2 / 49.6 % | 56.5 / 56.5 % | 56.0 / 55.7 % | 38.8 / 39.5 % |
+| VX at the end of the VCL charge, model / transistor | 2.591 / 2.601 V | 2.569 / 2.577 V | 2.596 / 2.607 V | 2.624 / 2.637 V |
+| trim code, model / stored point | 16 / 16 | 16 / 16 | 16 / 16 | 16 / 16 |
+
+Fitted parameters:
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DDVDH charge / transfer path | 160 / 370 ohm | 158 / 377 ohm | 246 / 574 ohm | 170 / 376 ohm |
+| VCL charge / transfer path | 159 / 566 ohm | 153 / 519 ohm | 245 / 898 ohm | 178 / 687 ohm |
+| offset at code 16, trim step | 0.31 mV, -1.564 mV | 0.30 mV, -1.507 mV | -0.12 mV, -1.593 mV | 0.29 mV, -1.642 mV |
+| amplifier Gm over Miller capacitor | 0.347 /us | 0.297 /us | 0.258 /us | 0.396 /us |
+| VX slope per volt at the tap | 0.471 /us | 0.399 /us | 0.293 /us | 0.541 /us |
+| VX_min | 2.521 V | 2.507 V | 2.516 V | 2.527 V |
+| drivers, VCI | 67.0 uA | 61.5 uA | 63.3 uA | 79.4 uA |
+| amplifier and charge_control bias, VCI | 37.1 uA | 33.9 uA | 33.7 uA | 45.5 uA |
+| stage plates and wells, VCI | 21.3 uA | 21.3 uA | 31.0 uA | 23.4 uA |
+| rail current not explained by the paths, DDVDH / VCL | 14.0 / 15.6 uA | 12.1 / 14.5 uA | 9.5 / 10.4 uA | 16.2 / 16.9 uA |
+
+The DC path resistances are scaled (by 0.89 to 1.08) so that the model's output conductance to
+each rail matches the held-rail run, and what the paths still leave out of each rail's current
+at the full-load levels is carried as a loss current on that rail. The model does not hold the
+VB driver's own impedance (the VCL charge path is fitted with VB held by a source), and it takes
+the skip trips (-4 and -15 mV at the tap) and the latch offset (zero) as fixed values. VCL at
+full load is set by the loop, so it agrees within 1.5 mV; DDVDH agrees within 12 mV and the
+VCI current within 3.2 %.
+
+`make model-sweep` runs the fitted model over DDVDH loads of 0 to 100 uA and VCL loads of 0 to
+100 uA at every corner (doc/model_efficiency.md). The plot sets its VCL and efficiency at
+100 uA on DDVDH beside the transistor points of `make sweep-load` (commit bcd14ca, the 35 uA
+points from 033a809). From 35 to 50 uA on VCL the two agree within about 1.5 points of
+efficiency. Below that they part:
+
+- At 20 uA and below, the model's VCL mean lies between -2.398 and -2.415 V and the transistors'
+  between -2.392 and -2.427 V, in their skip cycle, because the model's skip trips and floor
+  packet are nominal, not fitted.
+- The model's efficiency stays near its full-load figure (46 % at tt) where the transistors'
+  rises to 55 % at no load on VCL (50 against 39 % at ff_hot). Its rail loss currents are fitted at full load and drawn at
+  every load, while the transistors' losses fall with the packets that they skip.
+
+The model is therefore fit for the full-load figures and the trends above about 35 uA on VCL,
+and not for the light-load efficiency, which the transistor sweep gives.
+
+![VCL and efficiency against load, model and transistors](loads.png)
+
 ## Whole converter (from zero, extracted stage)
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
@@ -212,10 +334,118 @@ voltage at which the amplifier's output stops moving, from its slopes at +4 and 
 search runs from both rails: `offset` holds the tap at -0.3 V for 12 us before the enable, so
 the output starts near ground, and `offset_high` at +0.8 V, where the divider holds it while VCL
 is still at 0 V, so it starts near VCI. `trim_sweep` drives all 32 codes into the amplifier in
-normal operation and reads the offset at each the same way. The comparison of the
-codes over 30 mismatch samples comes from runs on the schematic at commit 705649f, ahead of the
-CI run: at tt the codes from both rails agree in every sample, and the search ends on the
-sweep's best code in 25 and one code away in 5 (residual up to 1.22 mV, listed).
+normal operation and reads the offset at each the same way. Over the 30 mismatch samples at
+tt of `make calibration`, which runs `offset` and `trim_sweep` on the same samples, the search
+ends on the sweep's best code in 25 and one code away in 5, with residuals up to 1.22 mV where
+the best code gives 0.34 to 0.76 mV (listed, cal_decision). Runs on the schematic at commit
+705649f found the same codes from both rails in every sample.
+
+## Calibration logic
+
+rtl/cal_logic.sv is the only logic in the IP. It runs from the 8 MHz clock on VCORE, and en
+drives both its asynchronous reset and its own two-flop synchroniser, so the release of en is
+safe in any cycle.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 8 MHz |
+| rst_n | input | asynchronous reset, tied to en at the top level |
+| en | input | enable, synchronised by two flops |
+| cmp | input | the amplifier's latched decision (high: the code under trial is too high), synchronised by two flops |
+| trim[4:0] | output | trim code, 16 (mid code) in reset |
+| cal | output | amplifier in calibration (inputs shorted, Miller capacitor open) or parked |
+| arst | output | first-stage reset at the start of each trial, and the park of the amplifier |
+| strobe | output | fires the latch in cycle 12 of each trial |
+| pump_en, vcl_en, skip_en | output | DDVDH pump, VCL phase and pulse skipping enabled |
+| ready | output | both rails released and the amplifier in control |
+
+Every output is a flop. The `logic` bench (`python3 -m leirapump.logic`, Icarus) runs the RTL
+around the amplifier's real-number model (rtl/model/error_amp_model.sv: untrimmed offset, signed
+trim step, latch offset and a 20 ns decision) through 312 cases from tests/cases/logic_cases.txt:
+
+- 252 searches across the trim range and 4.5 codes beyond both ends, with either sign of step and
+  a latch offset, checked for the found code, the residual and the code of every trial, 24 of
+  them within 0.02 mV of a half-code boundary;
+- the sequence timing of each output, cycle by cycle, against the counts of the start-up table;
+- en dropped in every state (idle, settle, each trial, DDVDH, VCL before and after skipping is
+  allowed, done), with every output back at reset within three edges and the whole sequence and
+  code repeated;
+- cmp changing 2 ns, 0.5 ns and 0 ns either side of the edge at which the synchroniser samples it,
+  both ways, in bits 3 to 0, each ending on one of the two codes that the two readings give.
+
+Its reset test runs 16 power-ups in Icarus with rst_n falling from 1, X or Z and the other inputs
+at 0, 1, X, Z or stopped, and counts unknown outputs after reset.
+
+| figure | limit | value | run |
+|---|---|---|---|
+| failed cases of the logic bench | 0 | 0 of 312 | `logic`, CI |
+| unknown outputs after reset | 0 | 0 | `logic`, CI |
+
+The bench reads each decision at the sampling edge in the RTL's own terms, so it cannot tell a
+bypassed synchroniser from a working one; a run with cmp_synced fed straight from cmp passed
+every case. The planted logic fault is therefore a dropped decision on the last trial (the
+least significant bit keeps the 1 it was tried with), which fails 158 cases.
+
+### Flow (`make logic-flow`, `flow` bench)
+
+`python3 -m leirapump.flow` takes the RTL through the stock OpenROAD flow on sky130hd
+(sky130_fd_sc_hd) with the configuration and SDC in flow/, at an 8 MHz clock with CORNERS =
+slow fast (ss_n40C_1v60 and ff_n40C_1v95, both ends of VCORE taken cold, where the slow cells are
+slowest) and a 5 % early and late derate. The final database is then timed with its extracted
+parasitics one corner at a time. en and cmp enter their synchronisers under a 10 ns maximum
+delay with no hold check; rst_n and the outputs get 75 ns outside the block.
+
+| figure | limit | value |
+|---|---|---|
+| routing DRC, antenna and open-net violations | 0 | 0 |
+| setup slack, slow corner | at least 0 | 9.25 ns |
+| hold slack, slow corner | at least 0 | 0.154 ns |
+| setup slack, fast corner | at least 0 | 9.80 ns |
+| hold slack, fast corner | at least 0 | 0.157 ns |
+| cells, area | | 180, 1,872 um2 |
+
+The flow's results are never committed; the script rebuilds them in about two minutes on one
+core. The kit has no 125 C Liberty; the 100 C views pass too (9.37 / 0.28 ns slow, 9.81 /
+0.17 ns fast, setup / hold).
+
+### Calibration over mismatch (`make calibration`, model)
+
+The offset bench's 30 mismatch samples at tt give the untrimmed offset's spread (sigma 6.21 mV)
+and the trim step (-1.586 mV a code, the median over the samples that left the mid code).
+1,000 offsets drawn from that spread with a fixed seed run through the logic and the amplifier's
+model in one Icarus run. doc/calibration.md has the table, the codes found and the samples side
+by side.
+
+| figure | model, 1,000 draws | transistor, 30 samples |
+|---|---|---|
+| untrimmed offset, sigma | 6.31 mV | 6.21 mV |
+| trimmed offset, sigma | 0.45 mV | 0.56 mV |
+| worst trimmed offset | 0.79 mV | -1.23 mV |
+| codes found | 4 to 31 | |
+
+Run through the model, the samples' own untrimmed offsets give the transistors' code in 25 of
+30, and the `trim_sweep` bench, run for the same samples, puts its best code beside each. The model has a uniform step and a decision without offset, so it stays within half a step;
+the transistors spread further because their steps differ from the median and their decision
+sits up to about 0.9 mV from the balance of normal operation (listed, cal_decision).
+
+![offsets before and after the trim](calibration.png)
+
+## VCL noise (estimate, `make noise`, schematic)
+
+ngspice has no periodic noise analysis, so the noise of VCL is an estimate. The `vcl_noise`
+deck (benches/noise/) closes the loop of the `amp_ac` deck, with the switched stage replaced by
+its noiseless average, and runs .noise of the error amplifier, the VB driver and the divider
+onto VCL at full load. It leaves out the switches and the sampled kT/C of the flying capacitors
+(about 6 uV rms a packet for 100 pF). The kit gives the fully-on tap switch a negative channel
+noise; in series with the divider's 800 kohm it is under 1 % of the total.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VCL noise, 10 Hz to 10 MHz | 385 uV rms | 348 uV rms | 412 uV rms | 427 uV rms |
+| density at 1 kHz | 1.70 uV/rtHz | 1.57 uV/rtHz | 1.93 uV/rtHz | 1.88 uV/rtHz |
+| density at 100 kHz | 0.75 uV/rtHz | 0.69 uV/rtHz | 0.79 uV/rtHz | 0.82 uV/rtHz |
+
+The estimate is two orders below the 30 mV of switching ripple on VCL.
 
 ## Inner loops and biases (`benches/blocks/loops.toml`, `make blocks`, schematic)
 
@@ -298,8 +528,10 @@ down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U
 ## Not met
 
 - Efficiency at full load is 49.6 % at tt and 3.0 V, counting VCI and VCORE, against the 60 %
-  stretch goal (50.5 % counting VCI only), with the stage and drivers extracted
-  (`make sweep-load` at commit bcd14ca).
+  stretch goal (50.5 % counting VCI only), with the stage and drivers extracted. The model gives
+  48.2 % at the same point. The VB driver's follower moves each capacitor from its post-DDVDH
+  voltage down to VX and the next charge quarter lifts it back, which costs more as VCI rises
+  (37.8 % at 3.3 V).
 - At 0 to 10 uA on VCL, and at 20 uA at ss_cold, VCL runs in a skip cycle of 16 to 31 mV of
   cycle average (55 mV at ss_cold, 3.3 V and 5 uA), inside the 3 % band (`make sweep-load`).
 - The project's own load-step rows (make loadstep, outside CI) miss at tt, ss_hot and ff_hot:
@@ -307,7 +539,11 @@ down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U
   winds below its floor at light load.
 - The VB driver's sink and source paths settle in up to 156 and 602 ns against the project's
   125 ns quarter (make blocks).
-- The real-number model and the logic's own bench, reset test and OpenROAD flow are not built
-  yet.
+- The calibration decision sits up to about 0.9 mV from the balance of normal operation, so in 5
+  of 30 mismatch samples the search ends one code from the best (residual up to 1.22 mV, inside
+  the 2 mV limit).
+- The model's light-load efficiency reads up to 11 points below the transistors' (see Model).
 
-Each stands in `signoff/pending` with its reason.
+Each of these but the last stands in `signoff/pending` with its reason, beside the review's
+open items (inner-well diodes, release overshoot, VB spikes, floating inner driver nodes, the
+DDVDH short).

@@ -373,3 +373,43 @@ estimated wire loads) or from the extracted power stage.
   constant at tt, and 10 us of settling was too short.
 - Fix: a sweep run from a heavier stored point lasts 32 us. Rerun at commit 033a809, the twelve
   35 uA points drift by at most 3.4 mV (ss_hot, 3.3 V).
+
+## Model DDVDH 36 mV low with the loads drawn between packets
+
+- Seen: the first cut of the real-number model drew each rail's load only between packets and
+  gave DDVDH 36 mV below the transistor converter at tt and full load.
+- Cause: while a transfer switch is closed the flying capacitor hangs on the rail and carries
+  its share of the load for the 115 ns on-time, which the transistor waveform shows as a flat
+  top. Drawn from the output capacitor alone, the load took too much from it in those quarters.
+- Fix: during a transfer the load is drawn from the output and the flying capacitor together.
+  The model's DDVDH is then 6 mV above the transistors' at tt (`model` bench).
+
+## Model efficiency high at light VCL load
+
+- Seen: `make model-sweep` beside `make sweep-load`: below about 35 uA on VCL the model's
+  efficiency stays near its full-load figure (46 % at tt) where the transistors' rises to 55 % at
+  no load (50 against 39 % at ff_hot).
+- Cause: the rail loss currents (9 to 17 uA on each rail) are fitted at the full-load levels and
+  drawn at every load, while in the transistors those losses come with the packets and fall as
+  the skip comparator drops them. The skip trips and the floor packet are nominal in the model.
+- Fix: none yet. The model serves the full-load figures and the trends above 35 uA; the
+  datasheet says so and gives the transistor sweep for light load.
+
+## Calibration logic's flow: reset removal at the hot slow corner
+
+- Seen: the first OpenROAD run of the calibration logic, with the slow corner at 100 C, gave
+  -0.042 ns of removal slack on rst_n at 1.60 V when timed afterwards at -40 C, and ABC read the
+  SDC's 125 ns period as 125 ps.
+- Cause: at 1.60 V the kit's cells are slower cold than hot, so the flow repaired the wrong end
+  of VCORE's range; the stock flow reads ABC's clock period in picoseconds.
+- Fix: the slow corner is ss_n40C_1v60 and the fast ff_n40C_1v95, so the flow repairs the corner
+  that binds, and ABC_CLOCK_PERIOD_IN_PS is set in flow/config.mk. The 100 C views pass as well.
+
+## Logic bench blind to a bypassed synchroniser
+
+- Seen: a copy of the calibration logic with cmp_synced fed straight from cmp passed every case
+  of the `logic` bench.
+- Cause: in RTL simulation a flop has no metastability, so two flops or none only move the
+  decision by a cycle, and the near-edge cases accept either reading by design.
+- Fix: none in simulation. The planted logic fault is a dropped decision instead, which the bench
+  catches. No test checks that the synthesised netlist keeps both stages of each synchroniser.
