@@ -7,6 +7,8 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from leirapump.figures import read as read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ("rtl/cal_logic.sv", "rtl/model/error_amp_model.sv")
 BENCH = "benches/logic/calibration_bench.sv"
@@ -18,7 +20,6 @@ CODES = 32
 LIMIT_MV = 2.0  # trimmed offset row of the specification
 RUN_FIGURES = ("untrimmed_mv", "trimmed_mv", "found_code")
 SWEEP_FIGURES = ("sweep_code", "sweep_mv")
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 DRAW = re.compile(r"^draw (\S+) offset_mv (\S+) code (\d+|x) residual_mv (\S+)$")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
@@ -31,24 +32,7 @@ class CalibrationError(Exception):
 def parse_figures(text, names):
     """The figures in names, each printed as 'name = number', and printed alike wherever it is
     printed twice; every one must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match[1] not in names:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise CalibrationError(f"{match[1]} is not a number: {match[2]!r}") from None
-        if value != value or abs(value) == float("inf"):
-            raise CalibrationError(f"{match[1]} is {match[2]}")
-        if match[1] in found and found[match[1]] != value:
-            raise CalibrationError(f"{match[1]} is printed as {found[match[1]]} and as {value}")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise CalibrationError("the run printed no " + ", ".join(missing))
-    return found
+    return read_figures(text, names, CalibrationError, "the run", repeats_alike=True)
 
 
 def trim_code(value, name):

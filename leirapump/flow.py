@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -7,10 +6,11 @@ import sys
 import time
 from pathlib import Path
 
+from leirapump.figures import read as read_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_CONFIG = ROOT / "flow"
 CORNERS = ("slow", "fast")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 PATH_SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$")
 WORST_SLACK = re.compile(r"^worst slack (max|min) (-?\d+(?:\.\d+)?)\s*$")
 DRC_MARKER = re.compile(r"^violation type:", re.M)
@@ -41,24 +41,7 @@ def read_text(path):
 
 def figures(text, names, source="report"):
     """The named 'name = number' lines of a report, each present exactly once and finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise FlowError(f"{source} gives {match[1]} twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise FlowError(f"{source}: {line.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise FlowError(f"{source}: {line.strip()!r} is not finite")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FlowError(f"{source} lacks {', '.join(missing)}")
-    return found
+    return read_figures(text, names, FlowError, source)
 
 
 def count(value, name):

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from leirapump import measure, post
+from leirapump.figures import read as read_figures
 from leirapump.raw import read_raw
 from leirapump.resume import (DEFAULT_IVCL, LOAD_STOP, ROOT, compile_logic, deck, run_deck, signoff_environment,
                               spice_number, stored_point)
@@ -58,7 +59,6 @@ STORED_RAILS = re.compile(r"DDVDH ([-+\d.eE]+) V, VCL ([-+\d.eE]+) V")
 
 RON_NAMES = ("charge_ddvdh_ohm", "transfer_ddvdh_ohm", "charge_vcl_ohm", "transfer_vcl_ohm", "tap_at_target", "tap_gain",
              "divider_ohm", "flying_pf", "output_pf")
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 QUIET = ("IKR too small",)  # the kit's well diodes, as in every converter run
 
 
@@ -66,23 +66,7 @@ QUIET = ("IKR too small",)  # the kit's well diodes, as in every converter run
 
 def echoed(text, names):
     """The values that a deck echoes as 'name = value', one each, all finite."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in names:
-            if match[1] in found:
-                raise ValueError(f"{match[1]} is echoed twice")
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise ValueError(f"{match[1]} = {match[2]} is not a number") from None
-            if not math.isfinite(value):
-                raise ValueError(f"{match[1]} is {value}")
-            found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"the deck echoed no {', '.join(missing)}")
-    return found
+    return read_figures(text, names, source="the deck")
 
 
 def stored_levels(text):

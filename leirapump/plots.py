@@ -43,28 +43,39 @@ def startup_traces(runs):
     return traces
 
 
-def startup(png, runs):
+def two_panels(height):
+    """A figure of two panels on one time or load axis, drawn without a display."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    return plt.subplots(2, 1, sharex=True, figsize=(6.4, height), dpi=100)
+
+
+def finish(figure, png, title, labels, xlabel):
+    top, bottom = figure.axes
+    top.set_title(title, fontsize=9)
+    top.set_ylabel(labels[0])
+    bottom.set_ylabel(labels[1])
+    bottom.set_xlabel(xlabel)
+    for axis in figure.axes:
+        axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def startup(png, runs):
     traces = startup_traces(runs)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
+    figure, (top, bottom) = two_panels(4.8)
     for corner, (time, ddvdh, vcl) in traces.items():
         top.plot(time, ddvdh, linewidth=0.8, label=corner)
         bottom.plot(time, vcl, linewidth=0.8, label=corner)
     top.axhline(DDVDH_MIN, color="grey", linestyle="--", linewidth=0.8)
     for limit in VCL_BAND:
         bottom.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
-    top.set_ylabel("DDVDH (V)")
-    bottom.set_ylabel("VCL (V)")
-    bottom.set_xlabel("time (us), enable at 2 us")
     top.legend(fontsize=8, ncol=4, loc="lower right")
-    top.set_title("start-up at full load, stage and drivers extracted", fontsize=10)
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
+    finish(figure, png, "start-up at full load, stage and drivers extracted", ("DDVDH (V)", "VCL (V)"),
+           "time (us), enable at 2 us")
 
 
 def load_points(model_runs, sweep_runs, ddvdh_load=100):
@@ -98,12 +109,8 @@ def load_points(model_runs, sweep_runs, ddvdh_load=100):
 
 
 def loads(png, model_runs, sweep_runs):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     points = load_points(model_runs, sweep_runs)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2), dpi=100)
+    figure, (top, bottom) = two_panels(5.2)
     for index, (corner, (vci, modelled, measured)) in enumerate(points.items()):
         colour = f"C{index}"
         label = f"{corner}, {vci:.1f} V"
@@ -117,15 +124,9 @@ def loads(png, model_runs, sweep_runs):
     bottom.axhline(60, color="grey", linestyle=":", linewidth=0.8)
     top.axvline(50, color="grey", linestyle=":", linewidth=0.8)
     bottom.axvline(50, color="grey", linestyle=":", linewidth=0.8)
-    top.set_ylabel("VCL mean (V)")
-    bottom.set_ylabel("efficiency (%)")
-    bottom.set_xlabel("VCL load (uA), DDVDH at 100 uA")
     top.legend(fontsize=6, ncol=2, loc="upper right")
-    top.set_title("model (lines) and transistor load sweep (points), stage and drivers extracted", fontsize=9)
-    for axis in (top, bottom):
-        axis.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
+    finish(figure, png, "model (lines) and transistor load sweep (points), stage and drivers extracted",
+           ("VCL mean (V)", "efficiency (%)"), "VCL load (uA), DDVDH at 100 uA")
 
 
 def main(argv=None):

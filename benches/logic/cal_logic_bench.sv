@@ -108,6 +108,14 @@ module cal_logic_bench;
     repeat (2) @(posedge clk);
   endtask
 
+  // The sequence cases run with no offset and the drawn step.
+  task automatic power_up_nominal();
+    offset_mv = 0.0;
+    step_mv   = -1.5;
+    latch_mv  = 0.0;
+    power_up();
+  endtask
+
   task automatic raise_en();
     @(posedge clk);
     #(ENABLE_NS) en = 1'b1;
@@ -182,10 +190,7 @@ module cal_logic_bench;
       $display("case %s FAIL unknown output %s", name, output_name);
       return;
     end
-    offset_mv = 0.0;
-    step_mv   = -1.5;
-    latch_mv  = 0.0;
-    power_up();
+    power_up_nominal();
     run_sequence(1 << bit_position, -1, done_start() + TAIL, timing_error, trial_error, unknowns,
                  found);
     failures = "";
@@ -205,10 +210,7 @@ module cal_logic_bench;
       $display("case %s FAIL unknown phase %s", name, phase);
       return;
     end
-    offset_mv = 0.0;
-    step_mv   = -1.5;
-    latch_mv  = 0.0;
-    power_up();
+    power_up_nominal();
     failures = "";
 
     // first run, cut short
