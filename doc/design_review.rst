@@ -136,7 +136,7 @@ First review of the plan
      - ``load`` bench efficiency figure at tt and 3.0 V: 53.6 % (stretch row, missed); 60.1 % at
        tt and 2.8 V. With the drivers drawn (CI at 805e20a) 49.6 %. The ``model`` bench prints
        the model's VCI current beside the transistors' at full load: 469.5 against 454.9 uA at
-       tt, 406.2 against 406.2 uA at ss_cold (CI at CI_COMMIT).
+       tt, 406.2 against 406.2 uA at ss_cold (CI at 8382e60).
    * - B4
      - An undervoltage detector at VCI - 1 V never releases at ss_cold with load.
      - serious

@@ -47,7 +47,7 @@ first stage.
 
 The power stage and the gate drivers' leaf cells are drawn and simulated extracted; every other
 block is schematic with estimated wire loads. Each figure names the bench that made it, from
-one CI run of `signoff run` on every configuration (a clean clone of commit CI_COMMIT). Rows not
+one CI run of `signoff run` on every configuration (a clean clone of commit 8382e60). Rows not
 met are listed in `signoff/pending` with their best figure.
 
 | row | limit | figure | run |

@@ -9,7 +9,7 @@ The power stage (the switch stacks of both capacitors and the DDVDH pre-charge d
 gate drivers' seven leaf cells are drawn and simulated extracted (capacitance only); everything
 else is schematic with estimated wire loads. Every figure below names its bench and run. The
 converter's, the amplifier's, the model's, the logic's and the power stage's figures come from
-one CI run (`bash .ci/run` in a clean clone of commit CI_COMMIT, `signoff run` on both
+one CI run (`bash .ci/run` in a clean clone of commit 8382e60, `signoff run` on both
 configurations in signoff/); the load sweep comes from `make sweep-load` on the same cells, and
 the inner loops from `make blocks` on the cells of commit fec85ee, before the drivers were
 drawn. Figures that miss their limit are marked and stand in `signoff/pending`.
@@ -116,7 +116,8 @@ start-up, typ and no-load benches run the whole sequence from all nodes at 0 V.
 
 ## Outputs under load (`load` deck, from stored operating points, stage and drivers extracted)
 
-The figures below come from the `load` bench of the CI run of commit 805e20a, on the drawn stage
+The figures below come from the `load` bench of the CI run of commit 8382e60 (the CI run of
+805e20a, on the same cells, printed the same figures), on the drawn stage
 and driver cells extracted and from the points remade with their digests. The runs of
 `make sweep-load` at commit bcd14ca that start from a point stored at their own load are the
 same simulations and gave the same figures; the full-load figures at 3.0 V and the block
