@@ -526,6 +526,25 @@ down_vb drivers, and two each of the up, up_hold and down_hold drivers. In the U
 
 ![U driver layout](layout_driver.png)
 
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, and
+each made its row fail in the CI run of commit 8382e60 (the faults check, 3 of 3 in
+signoff/leira_pump.toml and 1 of 1 in signoff/power_stage.toml).
+
+| patch | slip | row that fails |
+|---|---|---|
+| trim_msb_lsb_swapped | the trim inputs of the largest and smallest DAC bits exchanged | offset_trimmed |
+| miller_length_typed_short | the Miller capacitor drawn 50 x 5 um (0.5 pF) instead of 50 x 50 um | loop_stability (phase margin -6.5 deg at tt) |
+| trim_lsb_decision_dropped | the last trial's decision never written, so the LSB stays 1 | logic_bench (158 of 312 cases fail) |
+| body_tap_unrouted | the body tap ring of every switch in the drawn stage never wired to its track | lvs of the power stage |
+
+The Miller fault moves the model's loop: the `model` bench's amplifier deck, run on the faulted
+netlist at tt, fits Gm over the Miller capacitor at 3.37 /us and the VX slope at 5.10 /us
+against 0.347 and 0.471 /us without it. The phase margins with that fault, from `signoff sim`
+of `amp_ac` on a faulted copy, are -6.5, -3.4, 12.1 and 1.2 deg at tt, ss_cold, ss_hot and
+ff_hot.
+
 ## Not met
 
 - Efficiency at full load is 49.6 % at tt and 3.0 V, counting VCI and VCORE, against the 60 %
