@@ -285,14 +285,10 @@ def main(argv=None):
                    enumerate(draw(fitted["mean_mv"], fitted["sigma_mv"]), 1)]
         offsets += [(f"sample_{sample['sample']}", sample["untrimmed_mv"]) for sample in samples]
         results = run_model(offsets, fitted["step_mv"], ROOT / "build" / "calibration" / "model")
-    except (CalibrationError, OSError, subprocess.CalledProcessError) as error:
-        print(f"calibration error: {error}", file=sys.stderr)
-        return 1
-    model = {label: value for label, value in results.items() if label.startswith("draw_")}
-    sample_model = {label: value for label, value in results.items() if label.startswith("sample_")}
-    try:
+        model = {label: value for label, value in results.items() if label.startswith("draw_")}
+        sample_model = {label: value for label, value in results.items() if label.startswith("sample_")}
         text = markdown(COMMAND, folder, fitted, model, samples, sample_model, sweeps, sweep_folder)
-    except CalibrationError as error:
+    except (CalibrationError, OSError, subprocess.CalledProcessError) as error:
         print(f"calibration error: {error}", file=sys.stderr)
         return 1
     Path(report).write_text(text)
