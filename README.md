@@ -57,7 +57,7 @@ met are listed in `signoff/pending` with their best figure.
 | DDVDH / VCL ripple, full load | at most 150 mV | 67.0 / 30.2 mV worst | `load` bench, four corners, stage and drivers extracted |
 | trimmed offset | within 2 mV | 0.40 mV worst; 1.23 mV worst of 30 samples | `offset` bench, schematic |
 | VCL loop phase margin | at least 45 deg | 78.3 deg worst | `amp_ac` bench, averaged stage |
-| enable to both rails within 2 % | at most 40 us | 22.2 us worst | `startup` bench, stage and drivers extracted |
+| enable to both rails within 2 % of final | at most 40 us | 22.2 us worst | `startup` bench, stage and drivers extracted |
 | VCL excursion, 100 mV line step | at most 30 mV | 25.0 mV worst | `linestep` bench, stage and drivers extracted |
 | largest terminal voltage of any device | at most 5.5 V | 4.86 V | `startup` bench, ff_hot, stage and drivers extracted |
 | VCI current, no load | at most 200 uA | 141.1 uA | `noload` bench, tt, stage and drivers extracted |

@@ -23,7 +23,7 @@ drawn. Figures that miss their limit are marked and stand in `signoff/pending`.
 | VREF | input | 1.2 V reference for the amplifier, the VB driver and the divider |
 | GND | supply | ground and substrate |
 | clk | input | 8 MHz clock at VCORE level |
-| en | input | enable at VCORE level; low resets the calibration logic |
+| en | input | enable at VCORE level; low resets the calibration logic. Raise it only once VCI is within 2.8 to 3.3 V and VCORE, VREF and clk are present, and take it low whenever VCI leaves that range. |
 | DDVDH | output | about 2 VCI, up to 100 uA |
 | VCL | output | -2.40 V, 0 to 50 uA |
 | ready | output | high once calibration is done and both rails have been released |
@@ -61,7 +61,7 @@ corner.
 | VCL loop phase margin | at least 45 deg | 78.3 deg | tt | 33.3 deg | schematic, averaged stage | `amp_ac` |
 | VCL excursion, 100 mV line step | at most 30 mV | 25.0 mV | ss_hot | 5.0 mV | extracted | `linestep` |
 | VCI current, no load, tt | at most 200 uA | 141.1 uA | tt | 58.9 uA | extracted | `noload` |
-| enable to both rails within 2 % | at most 40 us | 22.2 us | ss_cold | 17.8 us | extracted | `startup` |
+| enable to both rails within 2 % of final | at most 40 us | 22.2 us | ss_cold | 17.8 us | extracted | `startup` |
 | DDVDH at the end of start-up | at least 4.80 V | 5.290 V | ss_hot | 0.490 V | extracted | `startup` |
 | VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | ff_hot | 71 mV | extracted | `startup` |
 | largest terminal voltage of any device | at most 5.5 V | 4.86 V | ff_hot | 0.64 V | extracted | `startup` |
@@ -92,7 +92,10 @@ load step down still stops one packet past -2.445 V.
 
 ## Start-up sequence
 
-The calibration logic counts 8 MHz clock cycles from the enable:
+The calibration logic counts 8 MHz clock cycles from the enable. The counts assume that both
+supplies, VREF and clk are present at the enable. Raised while VCI is still rising, or held high
+through a loss of VCI, the enable leaves the amplifier wound up and VCL outside its 3 % band long
+after VCI is back. Both cases fail.
 
 | step | cycles | what happens |
 |---|---|---|
@@ -103,10 +106,10 @@ The calibration logic counts 8 MHz clock cycles from the enable:
 | run | | amplifier let go, ready high |
 
 With the 3-cycle synchroniser delay the search ends 12.4 us after the enable, DDVDH starts
-then and VCL is released 3 us later; both rails are within 2 % 19.9 to 22.2 us after the enable
-(`startup` bench, below). The plot shows both rails from all nodes at 0 V with full load on
-both from the start, enable at 2 us, made by `make startup-png` from the `startup` runs of the
-CI run.
+then and VCL is released 3 us later; both rails are within 2 % of their final values 19.9 to
+22.2 us after the enable (`startup` bench, below). The plot shows both rails from all nodes at
+0 V with full load on both from the start, enable at 2 us, made by `make startup-png` from the
+`startup` runs of the CI run.
 
 ![both rails through start-up](startup.png)
 
@@ -268,13 +271,13 @@ and not for the light-load efficiency, which the transistor sweep gives.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| enable to both rails within 2 % | at most 40 us | 19.9 us | 22.2 us | 21.2 us | 20.9 us | `startup` |
+| enable to both rails within 2 % of final | at most 40 us | 19.9 us | 22.2 us | 21.2 us | 20.9 us | `startup` |
 | DDVDH at the end of start-up | at least 4.80 V | 5.687 V | 5.317 V | 5.290 V | 6.246 V | `startup` |
 | VCL at the end of start-up | -2.472 to -2.328 V | -2.399 V | -2.399 V | -2.400 V | -2.399 V | `startup` |
 | largest voltage between two terminals of any device | at most 5.5 V | 4.42 V | 4.23 V | 4.20 V | 4.86 V | `startup` |
 | VCL excursion, 100 mV VCI step in 1 us | at most 30 mV | 24.1 mV | 20.9 mV | 25.0 mV | 21.0 mV | `linestep` |
 | VCI current, no load, 3.0 V | at most 200 uA | 141.1 uA | 119.5 uA | 125.1 uA | 188.1 uA | `noload` |
-| unloaded start-up, enable to both rails within 2 % | at most 40 us | 25.6 us | 30.9 us | 25.7 us | 21.5 us | `noload` |
+| unloaded start-up, enable to both rails within 2 % of final | at most 40 us | 25.6 us | 30.9 us | 25.7 us | 21.5 us | `noload` |
 | VCL after an unloaded start-up | -2.472 to -2.328 V | -2.431 V | -2.440 V | -2.432 V | -2.428 V | `noload` |
 | S4 off source-gate voltage, no load | printed | 0.050 V | 0.043 V | 0.040 V | 0.055 V | `noload` |
 | S6 off gate-source voltage, no load | printed | -0.465 V | -0.274 V | -0.283 V | -0.731 V | `noload` |
