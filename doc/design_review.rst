@@ -215,7 +215,10 @@ Second review of the plan
        1.04 V. ``unload`` review run at ff_hot, 3.3 V (VCL load removed at t = 0, commit
        fec85ee): the highest level that VB holds for 10 ns is 0.842 V, VCL's worst cycle
        average -2.447 V while it recovers from the load's removal (drift 25.6 mV over the
-       window), stress 4.70 V; VB spikes to 1.87 V for under 2 ns at switching edges (listed).
+       window), stress 4.70 V; VB spikes to 1.87 V for under 2 ns at switching edges. Repeated
+       on commit 23f48ae: VB 1.85 V at its highest (at an edge while the first capacitor's P2v
+       is on), above 1.0 V for at most 2.2 ns, and 0.10 V below VCORE (1.95 V), P2v's
+       n-well, so no longer listed; not run at the 1.6 V corners.
 
 Third review: the revision after the first whole-converter run
 ---------------------------------------------------------------
@@ -314,10 +317,11 @@ changed plan only. The plan proposed to block skipping above the floor with a fl
        set at about 27 nA (22 to 29 mV of VX above the floor, ``vb_park`` at the four
        corners), so the parked demand reads as the floor. VB is held only while VCORE is
        absent, so it is at its parked level before the release.
-     - ``noload`` bench from zero at every corner (rows unloaded_startup_time and
-       unloaded_vcl: 21.1 to 34.0 us, -2.428 to -2.432 V); ``disable`` review run at ff_hot
-       (``make review``): -2.463 V at the re-enable. Released from zero without load, VCL still
-       passes -2.472 V for about 2 us, from the tap's lag (listed).
+     - ``noload`` bench from zero at every corner, CI run of commit 23f48ae (rows
+       unloaded_startup_time and unloaded_vcl: 21.5 to 30.9 us, -2.428 to -2.440 V);
+       ``disable`` review run at ff_hot (``make review``, commit fec85ee): -2.463 V at the
+       re-enable. Released from zero without load, VCL's cycle average still passes -2.472 V
+       for up to 12.5 us (-2.506 V at ss_cold), from the tap's lag (listed).
    * - W2
      - A load step from 50 to 5 uA with skipping blocked takes VCL to about -2.53 V for
        several microseconds.

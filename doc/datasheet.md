@@ -568,5 +568,5 @@ ff_hot.
 - The model's light-load efficiency reads up to 11 points below the transistors' (see Model).
 
 Each of these but the last stands in `signoff/pending` with its reason, beside the review's
-open items (inner-well diodes, release overshoot, VB spikes, floating inner driver nodes, the
+open items (inner-well diodes, release overshoot, floating inner driver nodes, the
 DDVDH short).

@@ -413,3 +413,42 @@ estimated wire loads) or from the extracted power stage.
   decision by a cycle, and the near-edge cases accept either reading by design.
 - Fix: none in simulation. The planted logic fault is a dropped decision instead, which the bench
   catches. No test checks that the synthesised netlist keeps both stages of each synchroniser.
+
+## VCL past its band after an unloaded release
+
+- Seen: `noload` runs of the CI run of commit 23f48ae (stage and drivers extracted), read from
+  their raw files: after the VCL release VCL's 500 ns cycle average passes -2.472 V at every
+  corner, to -2.489 V for 5.0 us at tt and -2.506 V for 12.5 us at ss_cold, and the unloaded
+  start-up takes up to 30.9 us (ss_cold).
+- Cause: the tap lags VCL by about 280 ns through the divider's 800 kohm, so two floor packets of
+  about 30 mV land after VCL has crossed the skip trip, and without load only the divider's
+  1 uA brings VCL back.
+- Fix: none yet; `release_overshoot` stands in `signoff/pending`.
+
+## DDVDH short that does not stop the pump
+
+- Seen: `short` review run at ff_hot, 100 ohm on DDVDH from 2 to 12 us: on commit fec85ee and
+  again on 23f48ae (stage and drivers extracted) DDVDH falls only to 1.78 V and the pump keeps
+  running; stress 5.01 and 4.95 V. In the `park_sequence` block bench (schematic) a 10 ohm
+  short stops the pump but puts 5.78 V on S4's outer gate for about 7 ns at ff_hot.
+- Cause: the pre-charge device holds DDVDH a diode below VCI, above the undervoltage trip near
+  VCI/2 (1.49 V at ff_hot).
+- Fix: none yet; `ddvdh_short` stands in `signoff/pending`.
+
+## VB driver slower than a quarter
+
+- Seen: `make blocks` on commit fec85ee (schematic): a flying capacitor 0.15 V off its target
+  comes within 2 % in 118 to 156 ns through the sink path and 94 to 602 ns through the source
+  path, against the 125 ns quarter; `vb_sink_loop` repeated at tt on commit 23f48ae gave the
+  same 155.8 ns.
+- Cause: not run down; the runs show only that the last 2 % of a 0.15 V step takes longer than
+  the quarter.
+- Fix: none yet; `vb_settle` stands in `signoff/pending`.
+
+## Efficiency below the stretch row
+
+- Seen: `load` bench, CI run of commit 8382e60 (stage and drivers extracted): 49.6 % at tt,
+  3.0 V and full load counting VCI and VCORE, against the 60 % stretch row.
+- Cause: the VB driver's follower sources each VCL charge quarter from VCI (charge_control
+  draws 29.5, 63.2 and 185.0 uA at tt at 2.8, 3.0 and 3.3 V, `make sweep-load` at bcd14ca).
+- Fix: none yet; `efficiency` stands in `signoff/pending`.
